@@ -1,0 +1,52 @@
+# cuarel: build every layout and netlist from source and sign it off
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
+PYTHON  ?= python3
+
+.PHONY: all prims views cells unit unit-tcl unit-py test crossings clean
+
+all: prims
+
+# LAYOUTS AND VIEWS
+build/stamp.mag: gen/*.tcl tests/cases/pairs.tcl
+	rm -rf build/mag build/cells
+	$(MAGIC) gen/build.tcl
+	touch $@
+
+build/views/pair.sp build/views/pairs.cells.toml: gen/*.tcl tests/cases/pairs.tcl
+	tclsh gen/sweep.tcl build/views
+
+views: build/stamp.mag build/views/pair.sp
+
+# Copies freshly built views over the committed ones; signoff's rebuilt check holds them equal.
+cells: views
+	cp build/cells/*.spice cells/
+	cp build/views/pairs.cells.toml signoff/pairs.cells.toml
+	cp build/views/pair.sp benches/pair.sp
+
+# SIGN-OFF
+prims: views
+	signoff run signoff/prims.toml
+
+# TESTS
+unit: unit-tcl unit-py
+
+unit-tcl: views
+	$(MAGIC) tests/all.tcl
+
+unit-py: views
+	$(PYTHON) -m pytest -q tests
+
+test:
+	@bash tests/run_all.sh
+
+clean:
+	rm -rf build
+
+# Crossings beyond the corners (slow and cold, fast and hot at low supply, ss with low C,
+# ff with high C); run once outside CI before the corners count as closed.
+crossings: views
+	for corner in ss_cold ff_hot_lowvdd ss_lowc ff_highc; do \
+		signoff sim analysis/crossings_prims.toml pair --corner $$corner --samples 0 || exit 1; \
+	done

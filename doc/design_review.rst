@@ -1,0 +1,160 @@
+Design review findings
+======================
+
+We keep this table of the findings from the one review round of the plan, made before any
+design work started (Design review of the plan). The reviewers looked for failures in
+ordinary operation (O), at limits, errors and mode changes (L) and against the budgets (B).
+Every finding changed the plan, and no requirement or limit was eased. The review graded
+only O6 (minor, listed here as low). The other grades are ours. Sections in the fix column
+are those of cuarel: architecture. We update a row when the part that covers it lands. The
+status below is that of release 1, first issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run and status
+   * - O1
+     - If OTA4 is the same cell as OTA1, gm4 equals gm1. With C1 = C2 the damping becomes
+       ``b/W0 ~ 2 W0/w - 2/A - 1``, so the oscillator either never starts or runs with a
+       quadrature error near 29 degrees at every setting.
+     - high
+     - cuarel: architecture, sections 4.1 and 4.3. OTA4 is its own cell with its own tail
+       segment, and gm4 = k gm1 with k of a few percent. The equation (4) analysis prints
+       b/W0 and phi. The sizing aims at b/W0 of 0.05 to 0.1 and phi of at most 3 degrees.
+     - open, covered when the eq4 analysis tests, the tuning bench (dead_points = 0) and the
+       quad bench land
+   * - O2
+     - In the pattern D A B B A D, device A owns both outer drain strips beside the dummies
+       and device B owns one centre strip. Their drain junction and overlap capacitances
+       then differ by tens of percent, far outside the 2% of pair_cap_match.
+     - high
+     - cuarel: architecture, section 5.1. Each drain strip is shared by two fingers of one
+       device and the sources are on the outside (A A B B B B A A on S dA S dB S dB S dA S).
+       The generator rejects a finger count per device that is not a multiple of 4.
+     - covered by the finger-count rule of ``cuarel::pair::check`` and by the
+       pair_cap_match row on every interdigitated instance of the size sweep
+       (``signoff run signoff/prims.toml``, bench pair)
+   * - O3
+     - CI ran only the unit suites. A DRC, LVS or spec failure, or a planted fault that
+       goes uncaught, would leave CI green, although CI must build every layout and netlist
+       from source and run signoff whole.
+     - high
+     - cuarel: architecture, section 8. ``make test`` builds every layout and netlist and
+       runs ``signoff run`` whole on both configurations. It fails on SIGNOFF FAIL or ERROR.
+     - covered in part by ``make test`` through ``.ci/run``. The oscillator configuration
+       is not written yet, so only the primitive configuration runs.
+   * - O4
+     - The first plan allowed CI 120 minutes, twice the 60 minutes the requirements set.
+     - medium
+     - cuarel: architecture, section 9. The budget table ends at 60 minutes and counts the
+       fault runs.
+     - covered by the CI wall time in each landing's closing note (budget 60 minutes)
+   * - O5
+     - The plan drew nfet_03v3_nvt as Magic type mvnnmos. The PDK's tech file extracts
+       mvnnmos as nfet_05v0_nvt, so LVS would fail on the device type.
+     - medium
+     - cuarel: architecture, sections 4.2 and 5.1. nfet_03v3_nvt is drawn as nnmos
+       (nnfet).
+     - open, covered when nfet_03v3_nvt is first used (signoff lvs on that cell)
+   * - O6
+     - The plan allowed a dummy tied to its own source, but the rule script accepted only
+       dummies on a rail. A pair whose dummies sit on the tail node would fail the script.
+     - low
+     - cuarel: architecture, section 5.2. A dummy is a gate whose gate, source and drain
+       are one net, or whose gate is on a supply net.
+     - open, covered when the layout rule script and its tests land (release 1, next
+       issue)
+   * - L1
+     - At ss and ICTRL_max the pfet_01v8 mirror needs a source-gate voltage near 1.1 V, which leaves a
+       narrow input range, and each input also swings by half the amplitude around VCM.
+       The pair enters triode on the peaks at the corner where 120 MHz must be reached.
+     - high
+     - cuarel: architecture, section 4.2. The headroom budget includes the swing. The OTA
+       operating-point study prints both margins at ss and ff and at both ends of the
+       ICTRL range before any OTA layout.
+     - open, covered when the OTA operating-point study and the tuning bench at ss land
+   * - L2
+     - A symmetric park never starts the oscillator. An amplitude of 0 then meets a 10%
+       settling test at once and settle_us = 0 passes. A short run also measures against an
+       amplitude that is still growing, and trnoise seeding changes from run to run.
+     - high
+     - cuarel: architecture, sections 4.3 and 6.2. EN low parks v1 and v2 at unequal
+       voltages, so the enable edge gives a deterministic kick. The post script needs the
+       last two windows within 2% and inside 150 to 400 mVpp, or it exits non-zero.
+     - open, covered when the startup bench and its post-script tests (a signal that never
+       starts, a signal that never settles) land
+   * - L3
+     - With one OTA cell for OTA1 and OTA2, halving W in OTA1 halves it in both. A top
+       point that stops oscillating voided the run instead of failing it, and a wide margin
+       at ss could hide the fault.
+     - medium
+     - cuarel: architecture, sections 4.1, 6.2 and 6.4. OTA1 is its own cell. A dead point
+       prints numbers and is counted in dead_points. Equation (4) predicts the faulted
+       f_high at ss. A fault that the margin hides is listed as a miss and the margin is
+       kept.
+     - open, covered when the OTA1-W-halved fault lands (expected to fail
+       spec:tuning_high)
+   * - L4
+     - In release 3, B = 0000 leaves no tail current (a dead point). The MSB step passes
+       through 0000 or 1111, and B = 0001 puts the lowest setting far below 40 MHz, where
+       the settling and amplitude rows still apply.
+     - medium
+     - cuarel: architecture, section 4.3. A base segment is always on and segments switch
+       make-before-break. The span is chosen for settling at the ss low end and for current
+       at the ff top. The benches sweep B at both ends of ICTRL.
+     - open, covered when the coarse word of release 3 lands (tuning and startup benches
+       with B swept)
+   * - L5
+     - A bisection over an ICTRL span of about 5:1 needs 8 steps to reach 80 MHz within
+       0.5%, while the plan allowed about 7 runs per corner. The THD bench would miss its
+       own frequency tolerance.
+     - medium
+     - cuarel: architecture, section 6.2. A secant search of log f against log ICTRL
+       reaches the target in at most 4 steps.
+     - open, covered when the thd bench lands (it prints its final frequency error)
+   * - B1
+     - As O4, and the plan's own estimate for 2 cores (35 to 70 minutes for the benches
+       alone) was already past 60 minutes.
+     - medium
+     - cuarel: architecture, section 9. The budget is given per phase for 8 and 2 cores.
+     - covered by the CI wall time in each landing's closing note (budget 60 minutes)
+   * - B2
+     - One ngspice run holds one sample, so the sweep points run in series inside it. At
+       10 ps steps and 2 us per point one tuning corner takes 16 to 24 minutes, and the
+       quadrature check 225 CPU minutes.
+     - high
+     - cuarel: architecture, section 6.2. The maximum step is 100 ps, each point starts
+       from a kick near the final amplitude, windows are 10 cycles, quad runs are short and
+       ``.save`` keeps only what is measured.
+     - open, covered when the tuning and quad benches land (bench minutes in signoff's
+       report)
+   * - B3
+     - Each planted fault re-runs the tuning bench at three corners on a re-extracted copy,
+       and the budget did not count these runs.
+     - medium
+     - cuarel: architecture, section 9. The faults have their own phase in the budget
+       table.
+     - open, covered when the OTA1-W-halved fault lands (faults check time in signoff's
+       report)
+   * - B4
+     - The phase-noise stretch row named no corners, so its long transients would run at
+       all three, each needing gigabytes of memory at fine steps.
+     - medium
+     - The locked phase_noise_1mhz row runs at tt only, with its reason.
+       cuarel: architecture, section 6.2, measures period jitter over a fixed cycle count
+       and saves only the outputs.
+     - open, covered when the pnoise bench at tt lands
+   * - B5
+     - An issue of three hours cannot also hold a 90-minute oscillator sign-off and a CI
+       run on a clean clone inside a 300-minute working period.
+     - medium
+     - cuarel: architecture, sections 6.1 and 9. Design work uses the quick loop
+       ``signoff sim CONFIG BENCH --corner tt --samples 0``, and an issue that touches the
+       oscillator budgets about 40 minutes of sign-off and one CI run.
+     - open, covered when the oscillator sign-off of release 2 lands (sign-off time in
+       that landing's closing note)

@@ -1,0 +1,49 @@
+# Geometry on the 5 nm grid. Every coordinate is an integer number of Magic internal
+# units; micrometre values from parameters pass through cuarel::geom::units first.
+
+namespace eval cuarel::geom {
+    namespace export rect
+}
+
+# Micrometres to internal units; refuses values off the 5 nm grid.
+proc cuarel::geom::units {um {what value}} {
+    if {![regexp {^[0-9]*\.?[0-9]+$|^[0-9]+\.$} $um] || $um > 10000} {
+        error "$what: not a plain number of micrometres ($um)"
+    }
+    set scaled [expr {$um * 200.0}]
+    set rounded [expr {round($scaled)}]
+    if {abs($scaled - $rounded) > 1e-6} {
+        error "$what: $um um is off the 5 nm grid"
+    }
+    return $rounded
+}
+
+# Internal units to a micrometre string for names and netlists (0.42, 1, 0.15).
+proc cuarel::geom::um {units} {
+    set text [format %.3f [expr {$units / 200.0}]]
+    set text [string trimright [string trimright $text 0] .]
+    return $text
+}
+
+# Paint one rectangle (internal units) with a Magic type.
+proc cuarel::geom::rect {type x1 y1 x2 y2} {
+    foreach v [list $x1 $y1 $x2 $y2] {
+        if {![string is integer -strict $v]} {
+            error "geom: coordinate $v is not an integer number of internal units"
+        }
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "geom: empty rectangle $type $x1 $y1 $x2 $y2"
+    }
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $type
+}
+
+# Port label on a painted rectangle; the label is stuck to the given layer.
+proc cuarel::geom::pin {name type x1 y1 x2 y2 index} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    label $name c $type
+    port make $index
+    port class inout
+    port use signal
+}

@@ -1,0 +1,69 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. gen geom.tcl]
+
+# MICROMETRES TO UNITS
+test units-fraction {0.42 um} -body {
+    cuarel::geom::units 0.42
+} -result 84
+
+test units-whole {1 um} -body {
+    cuarel::geom::units 1
+} -result 200
+
+test units-grid {one grid step} -body {
+    cuarel::geom::units 0.005
+} -result 1
+
+test units-off-grid {a value between grid points} -body {
+    cuarel::geom::units 0.0042
+} -returnCodes error -result {value: 0.0042 um is off the 5 nm grid}
+
+test units-text {a word} -body {
+    cuarel::geom::units abc
+} -returnCodes error -result {value: not a plain number of micrometres (abc)}
+
+test units-empty {an empty value} -body {
+    cuarel::geom::units ""
+} -returnCodes error -result {value: not a plain number of micrometres ()}
+
+test units-label {the caller's label leads the message} -body {
+    cuarel::geom::units 0.0042 "pair: w"
+} -returnCodes error -result {pair: w: 0.0042 um is off the 5 nm grid}
+
+# ROUND TRIP
+test um-format {shortest micrometre text} -body {
+    lmap units {1 30 84 100 200 800 2000} {cuarel::geom::um $units}
+} -result {0.005 0.15 0.42 0.5 1 4 10}
+
+test round-trip-units {units survive um and back} -body {
+    set lost {}
+    for {set units 0} {$units <= 4000} {incr units} {
+        if {[cuarel::geom::units [cuarel::geom::um $units]] != $units} {
+            lappend lost $units
+        }
+    }
+    set lost
+} -result {}
+
+test round-trip-um {micrometres survive units and back} -body {
+    lmap um {0.005 0.15 0.42 0.425 1 2.5 4 17.005} {
+        expr {[cuarel::geom::um [cuarel::geom::units $um]] eq $um}
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+cleanupTests
+
+# NUMBERS TCL WOULD READ IN ANOTHER WAY
+test units-infinite {infinity is no size} -body {
+    cuarel::geom::units Inf
+} -returnCodes error -result {value: not a plain number of micrometres (Inf)}
+
+test units-nan {NaN is no size} -body {
+    cuarel::geom::units NaN
+} -returnCodes error -result {value: not a plain number of micrometres (NaN)}
+
+test units-huge {a value past any die} -body {
+    cuarel::geom::units 1e400
+} -returnCodes error -result {value: not a plain number of micrometres (1e400)}
