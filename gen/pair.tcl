@@ -173,6 +173,8 @@ proc cuarel::pair::geometry {p} {
     set pitch [expr {$l + $strip}]
 
     # Vertical stack above the diffusion (mirrored below): gate contacts, then drain strap.
+    # The gate contact sits 10 nm above licon.14 so that the metal1 pad around it clears
+    # the source columns by met1.2.
     set contact_low [expr {$w + [cuarel::rules::get licon.14] + 2}]
     set contact_high [expr {$contact_low + $contact}]
     set bar_low [expr {$contact_low - [cuarel::rules::get licon.8]}]
@@ -180,18 +182,19 @@ proc cuarel::pair::geometry {p} {
     set link_low [expr {$w + [cuarel::rules::get poly.4]}]
     set link_high [expr {$link_low + [cuarel::rules::get poly.1a]}]
     set pad_low [expr {$contact_low - [cuarel::rules::get met1.5]}]
-    set pad_high [expr {$pad_low + 74}]
+    set landing [expr {[cuarel::rules::get via2_area] + 2 * ([cuarel::rules::get via2.4a] - [cuarel::rules::get via2.4])}]
+    set pad_high [expr {$pad_low + $landing}]
     set strap_low [expr {$pad_high + [cuarel::rules::get met2.2]}]
     set strap_high [expr {$strap_low + [cuarel::rules::get via1_area]}]
 
     return [dict create l $l w $w pitch $pitch half $half \
         contact_low $contact_low contact_high $contact_high \
         bar_low $bar_low bar_high $bar_high link_low $link_low link_high $link_high pad_low $pad_low pad_high $pad_high \
-        strap_low $strap_low strap_high $strap_high \
+        strap_low $strap_low strap_high $strap_high landing $landing \
         row_pitch [expr {$w + 2 * $strap_high + [cuarel::rules::get met2.2]}]]
 }
 
-# Draws one row at vertical offset y0; returns the pad and strap coordinates it made.
+# Draws one row at vertical offset y0; returns its source strap height and end strips.
 proc cuarel::pair::draw_row {p g units y0 pads} {
     variable devices
     set gatetype [dict get $devices [dict get $p device] magic]
@@ -207,7 +210,6 @@ proc cuarel::pair::draw_row {p g units y0 pads} {
     set hc [expr {$c / 2}]
     set lienc [cuarel::rules::get li.5]
     set m1enc [cuarel::rules::get met1.4]
-    set m1dir [cuarel::rules::get met1.5]
     set hv1 [expr {[cuarel::rules::get via1_area] / 2}]
     set cdir [cuarel::rules::get licon.5c]
     set m1via [expr {[cuarel::rules::get via.5a] - [cuarel::rules::get via.4a]}]
@@ -482,7 +484,8 @@ proc cuarel::pair::join_rows {g ys joins} {
     set w [dict get $g w]
     set hv1 [expr {[cuarel::rules::get via1_area] / 2}]
     set hv2 [expr {[cuarel::rules::get via2_area] / 2}]
-    set hm3 [expr {$hv2 + 5}]
+    set hm3 [expr {$hv2 + [cuarel::rules::get met3.4] - [cuarel::rules::get via2.4]}]
+    set hland [expr {[dict get $g landing] / 2}]
     dict for {net join} $joins {
         lassign $join x where side
         set centres {}
@@ -490,19 +493,13 @@ proc cuarel::pair::join_rows {g ys joins} {
             switch $where {
                 pad   {set offset [expr {([dict get $g pad_low] + [dict get $g pad_high]) / 2}]}
                 strap {set offset [expr {([dict get $g strap_low] + [dict get $g strap_high]) / 2}]}
-                mid   {set offset [expr {$w / 2 - $w}]}
+                mid   {set offset [expr {$w / 2}]}
             }
-            if {$where eq "mid"} {
-                set yc [expr {$y0 + $w / 2}]
-            } elseif {$side eq "up"} {
-                set yc [expr {$y0 + $offset}]
-            } else {
-                set yc [expr {$y0 + $w - $offset}]
-            }
+            set yc [expr {$side eq "up" ? $y0 + $offset : $y0 + $w - $offset}]
             lappend centres $yc
             if {$where eq "pad"} {
                 via1 $x $yc
-                rect m2 [expr {$x - $hv2}] [expr {$yc - 37}] [expr {$x + $hv2}] [expr {$yc + 37}]
+                rect m2 [expr {$x - $hv2}] [expr {$yc - $hland}] [expr {$x + $hv2}] [expr {$yc + $hland}]
             }
             via2 $x $yc
         }

@@ -32,9 +32,10 @@ ngspice 45, KLayout, tclsh with tcltest, and the sky130A PDK in `$PDK_ROOT`. Onl
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
-Python is used for hand analysis and tests only. `.ci/run` installs numpy, scipy and
-pytest from PyPI into `build/venv`. Every package the project uses is served by the
-machine's registries, so none was replaced.
+Python is used for hand analysis and tests only, with the standard library so far.
+`.ci/run` installs pytest from PyPI into `build/venv`. numpy and scipy will be installed
+the same way once an analysis script imports them. Every package the project uses is
+served by the machine's registries, so none was replaced.
 
 `.spiceinit` sets `ngbehavior=hsa`, which the kit's combined models need, and runs ngspice
 on one thread.
