@@ -482,7 +482,6 @@ proc cuarel::pair::draw {params {folder .}} {
 # drain straps or the source strap of each row through via1 and via2 stacks.
 proc cuarel::pair::join_rows {g ys joins} {
     set w [dict get $g w]
-    set hv1 [expr {[cuarel::rules::get via1_area] / 2}]
     set hv2 [expr {[cuarel::rules::get via2_area] / 2}]
     set hm3 [expr {$hv2 + [cuarel::rules::get met3.4] - [cuarel::rules::get via2.4]}]
     set hland [expr {[dict get $g landing] / 2}]

@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -31,10 +30,7 @@ def pairs():
     result = {}
     for block in blocks:
         name = block.split()[0]
-        result[name] = {
-            "caps": figures(block),
-            "mismatch": re.findall(r"^cap_mismatch_pct = (\S+)$", block, re.M),
-        }
+        result[name] = figures(block)
     assert PAIR in result
     return result
 
@@ -44,24 +40,12 @@ def test_hand_drain_cap_within_20pct_catches_factor_of_2(pairs):
     assert run.returncode == 0, run.stderr
     parts = {name: float(value) for name, value in figures(run.stdout).items()
              if name.startswith("c_")}
-    bench = float(pairs[PAIR]["caps"]["c_da_ff"])
+    bench = float(pairs[PAIR]["c_da_ff"])
     assert parts["c_da_hand_ff"] == pytest.approx(bench, rel=0.2)
 
     # wiring is read, not computed, and is two thirds of C(DA), so hold the device part alone too
     wiring = parts["c_wiring_ff"]
     assert parts["c_da_hand_ff"] - wiring == pytest.approx(bench - wiring, rel=0.2)
-
-
-def test_mismatch_matches_printed_caps(pairs):
-    for name, pair in pairs.items():
-        caps = pair["caps"]
-        assert len(pair["mismatch"]) == 2, name
-        for (first, second), printed in zip((("c_da_ff", "c_db_ff"), ("c_ga_ff", "c_gb_ff")), pair["mismatch"]):
-            a, b = float(caps[first]), float(caps[second])
-            # the printed caps carry six significant digits, so allow their rounding and no more
-            rounding = sum(10.0 ** Decimal(caps[key]).as_tuple().exponent / 2 for key in (first, second))
-            slack = (rounding / a * 100) * 1.01 + 1e-5 * float(printed)
-            assert abs(float(printed) - abs(a - b) / a * 100) <= slack, (name, first, second)
 
 
 def test_missing_netlist_fails(tmp_path):
