@@ -3,30 +3,35 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
+CASES   := tests/cases/pairs.tcl tests/cases/rings.tcl
 
-.PHONY: all prims views cells unit unit-tcl unit-py test crossings clean
+.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings clean
 
 all: prims
 
 # LAYOUTS AND VIEWS
-build/stamp.mag: gen/*.tcl tests/cases/pairs.tcl
-	rm -rf build/mag build/cells
+build/stamp.mag: gen/*.tcl $(CASES)
+	rm -rf build/mag build/cells build/gds
 	$(MAGIC) gen/build.tcl
 	touch $@
 
-build/views/pair.sp build/views/pairs.cells.toml: gen/*.tcl tests/cases/pairs.tcl
+build/views/pair.sp build/views/prims.cells.toml: gen/*.tcl $(CASES)
 	tclsh gen/sweep.tcl build/views
 
 views: build/stamp.mag build/views/pair.sp
 
 # Copies freshly built views over the committed ones; signoff's rebuilt check holds them equal.
 cells: views
+	rm -f cells/*.spice
 	cp build/cells/*.spice cells/
-	cp build/views/pairs.cells.toml signoff/pairs.cells.toml
+	cp build/views/prims.cells.toml signoff/prims.cells.toml
 	cp build/views/pair.sp benches/pair.sp
 
-# SIGN-OFF
-prims: views
+# LAYOUT RULES AND SIGN-OFF
+rules: views
+	$(PYTHON) rules/check.py build/gds/*.gds
+
+prims: rules
 	signoff run signoff/prims.toml
 
 # TESTS

@@ -7,7 +7,15 @@ ordinary operation (O), at limits, errors and mode changes (L) and against the b
 Every finding changed the plan, and no requirement or limit was eased. The review graded
 only O6 (minor, listed here as low). The other grades are ours. Sections in the fix column
 are those of cuarel: architecture. We update a row when the part that covers it lands. The
-status below is that of release 1, first issue.
+status below is that of release 1, with the pair generator, the guard rings and the layout
+rule script built.
+
+A second round (Q1, Q2 and H1, at the end of the table) came from reading the plan and the
+specification without simulation. We worked the arithmetic of each case again from its own
+numbers and each holds (exp(-0.005 x 62.8) = 0.73 for Q1, 0.113 - 0.050 and 0.113 - 0.041
+rad for Q2, 1.15 - 0.55 = 0.60 V against 1.40 - 0.95 = 0.45 V for H1). Each case concerns a
+part of release 2 that is not built yet, so each is a rule in the plan and a row on the
+locked pending list until its bench or study lands.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +75,10 @@ status below is that of release 1, first issue.
      - low
      - cuarel: architecture, section 5.2. A dummy is a gate whose gate, source and drain
        are one net, or whose gate is on a supply net.
-     - open, covered when the layout rule script and its tests land (release 1, next
-       issue)
+     - covered by the dummy rule of ``rules/check.py`` and its tests in
+       ``tests/test_rules.py``: a dummy on the tail net S (every swept pair) passes, a dummy
+       whose gate is on a tap-tied net passes, and an end gate that is an active finger
+       fails. ``make rules`` runs the script on every swept instance.
    * - L1
      - At ss and ICTRL_max the pfet_01v8 mirror needs a source-gate voltage near 1.1 V, which leaves a
        narrow input range, and each input also swings by half the amplitude around VCM.
@@ -158,3 +168,41 @@ status below is that of release 1, first issue.
        oscillator budgets about 40 minutes of sign-off and one CI run.
      - open, covered when the oscillator sign-off of release 2 lands (sign-off time in
        that landing's closing note)
+   * - Q1
+     - A mismatch sample whose limiter offset narrows the dead zone can have b/W0 of
+       -0.01. Started from a kick, its amplitude falls only to about 73% over a 10-cycle
+       window while the outputs stay close to 90 degrees apart, so the sample passes the
+       quadrature row although the circuit dies out. A sample with no oscillation has no
+       phase at all, and a printed 0 would pass.
+     - high
+     - cuarel: architecture, section 6.2. A quad sample counts only when both outputs lie
+       inside 150 to 400 mVpp and its last two windows agree within 2%. Otherwise it reads
+       phase_err_deg = 180.
+     - not built yet: a rule of the quad bench, which is open on the pending list as
+       build:r2:quad_sustained. Its post-script tests (a decaying and a dead synthetic
+       pair of outputs both read 180) land with the bench.
+   * - Q2
+     - The quadrature row names no frequency, but quad ran only at the 80 MHz setting.
+       With phi = W0/w2 - 1/A2 and gm/I about 1.2 times higher at 40 MHz, the 1/A2 term
+       falls from 0.050 to 0.041 and phi rises from 3.6 to 4.1 degrees at the low end of
+       the range, past the 4 degree limit before any mismatch.
+     - high
+     - cuarel: architecture, sections 3 and 6.2, and the locked row quadrature_error_range.
+       The tuning bench prints phase_err_deg at every point of every corner, and quad runs
+       every sample at both ends of the range in one ngspice run.
+     - not built yet: rules of the tuning and quad benches, open on the pending list as
+       build:r2:quad_over_range. The equation (4) sizing will print phi at every point of
+       the range.
+   * - H1
+     - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail
+       margin raised VCM by half the amplitude. At 400 mVpp, VSG_p = 0.95 V, VGS_n = 0.65 V
+       and 0.10 V of overdrive, both printed margins are positive, yet OTA2's gate peaks at
+       1.15 V and needs its drain at 0.60 V while the pfet diode holds it at 0.45 V, so the
+       pair sits 150 mV in triode.
+     - high
+     - cuarel: architecture, section 4.2. The pair margin uses the actual VCM at the gate's
+       peak (VDD - VSG_p at full tail current >= VCM + amplitude/2 - Vth_n), the tail margin
+       uses VGS_n at full tail current, and an output pfet margin is added. A DC sweep of
+       each OTA's swinging input over VCM +- amplitude/2 shows all of them.
+     - not built yet: the OTA operating-point study, open on the pending list as
+       build:r2:headroom_at_peak.

@@ -47,3 +47,10 @@ proc cuarel::geom::pin {name type x1 y1 x2 y2 index} {
     port class inout
     port use signal
 }
+
+# Saves the edit cell into folder under its own name. `save folder/name` would rename the
+# cell to the path, which then reaches the GDS as its top cell name.
+proc cuarel::geom::save {name folder} {
+    ::magic::cellname filepath $name $folder
+    ::magic::save
+}

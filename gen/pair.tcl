@@ -7,19 +7,24 @@
 
 source [file join [file dirname [info script]] rules.tcl]
 source [file join [file dirname [info script]] geom.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
 namespace eval cuarel::pair {
     namespace import ::cuarel::geom::rect
 
     variable devices {
-        nfet_01v8_lvt {magic nmoslvt short nlvt model sky130_fd_pr__nfet_01v8_lvt wmin 0.42 lmin 0.15}
-        nfet_01v8     {magic nmos    short n    model sky130_fd_pr__nfet_01v8     wmin 0.42 lmin 0.15}
+        nfet_01v8_lvt {magic nmoslvt short nlvt model sky130_fd_pr__nfet_01v8_lvt wmin 0.42 lmin 0.15
+                       diff ndiff contact ndc rings {none p}}
+        nfet_01v8     {magic nmos    short n    model sky130_fd_pr__nfet_01v8     wmin 0.42 lmin 0.15
+                       diff ndiff contact ndc rings {none p}}
+        pfet_01v8     {magic pmos    short p    model sky130_fd_pr__pfet_01v8     wmin 0.42 lmin 0.15
+                       diff pdiff contact pdc rings {n}}
     }
     variable ports {DA DB GA GB S B}
 }
 
 proc cuarel::pair::defaults {} {
-    return {style id device nfet_01v8_lvt w 1.0 l 0.15 nf 4 nd 1}
+    return {style id device nfet_01v8_lvt w 1.0 l 0.15 nf 4 nd 1 ring none}
 }
 
 # Parameter check; returns the completed dict with the cell name, or raises an error.
@@ -30,7 +35,7 @@ proc cuarel::pair::check {params} {
     }
     set p [dict merge [defaults] $params]
     foreach key [dict keys $p] {
-        if {$key ni {style device w l nf nd name}} {
+        if {$key ni {style device w l nf nd ring name}} {
             error "pair: unknown parameter $key"
         }
     }
@@ -68,8 +73,17 @@ proc cuarel::pair::check {params} {
         error "pair: nd, dummy fingers at each row end, must be 1 to 4 (got $nd)"
     }
 
+    # A pfet sits in an n-well, which its own ntap ring ties to B.
+    set ring [dict get $p ring]
+    if {$ring ni [dict get $spec rings]} {
+        error "pair: ring $ring is not allowed for $device (allowed: [join [dict get $spec rings] {, }])"
+    }
+
     set name [format "pair_%s_%s_w%s_l%s_nf%d_d%d" $style [dict get $spec short] \
         [tag $w] [tag $l] $nf $nd]
+    if {$ring ne "none"} {
+        append name _r$ring
+    }
     if {[dict exists $params name] && [dict get $params name] ne $name} {
         error "pair: name [dict get $params name] does not match the parameters ($name)"
     }
@@ -79,11 +93,7 @@ proc cuarel::pair::check {params} {
 
 # 0.42 -> 0p42, 4 -> 4p00, 0.425 -> 0p425
 proc cuarel::pair::tag {units} {
-    set text [format %.3f [expr {$units / 200.0}]]
-    if {[string index $text end] eq "0"} {
-        set text [string range $text 0 end-1]
-    }
-    return [string map {. p} $text]
+    cuarel::ring::tag $units
 }
 
 # FINGER PATTERN
@@ -164,6 +174,7 @@ proc cuarel::pair::spice {params} {
 # Row geometry in internal units. Strip s is centred on x = s * pitch; the row's
 # diffusion spans y = 0 to w.
 proc cuarel::pair::geometry {p} {
+    variable devices
     set l [cuarel::geom::units [dict get $p l]]
     set w [cuarel::geom::units [dict get $p w]]
     set contact [cuarel::rules::get licon.1]
@@ -175,7 +186,12 @@ proc cuarel::pair::geometry {p} {
     # Vertical stack above the diffusion (mirrored below): gate contacts, then drain strap.
     # The gate contact sits 10 nm above licon.14 so that the metal1 pad around it clears
     # the source columns by met1.2.
-    set contact_low [expr {$w + [cuarel::rules::get licon.14] + 2}]
+    set space [expr {[cuarel::rules::get licon.14] + 2}]
+    if {[dict get $devices [dict get $p device] diff] eq "pdiff"} {
+        # A pfet's gate contact keeps licon.9 from the psdm that surrounds its pdiff.
+        set space [expr {max($space, [cuarel::rules::get licon.9] + [cuarel::rules::get psdm.5a])}]
+    }
+    set contact_low [expr {$w + $space}]
     set contact_high [expr {$contact_low + $contact}]
     set bar_low [expr {$contact_low - [cuarel::rules::get licon.8]}]
     set bar_high [expr {$contact_high + [cuarel::rules::get licon.8]}]
@@ -197,7 +213,10 @@ proc cuarel::pair::geometry {p} {
 # Draws one row at vertical offset y0; returns its source strap height and end strips.
 proc cuarel::pair::draw_row {p g units y0 pads} {
     variable devices
-    set gatetype [dict get $devices [dict get $p device] magic]
+    set spec [dict get $devices [dict get $p device]]
+    set gatetype [dict get $spec magic]
+    set difftype [dict get $spec diff]
+    set contacttype [dict get $spec contact]
     set nd [dict get $p nd]
     set l [dict get $g l]
     set w [dict get $g w]
@@ -227,7 +246,7 @@ proc cuarel::pair::draw_row {p g units y0 pads} {
     set endcap [cuarel::rules::get poly.8]
 
     # DIFFUSION AND GATES
-    rect ndiff [expr {$first * $pitch - $half}] $y0 [expr {$last * $pitch + $half}] $top
+    rect $difftype [expr {$first * $pitch - $half}] $y0 [expr {$last * $pitch + $half}] $top
     set fingers [fingers $units $nd]
     for {set i 0} {$i < [llength $fingers]} {incr i} {
         set s [expr {$first + $i}]
@@ -261,7 +280,7 @@ proc cuarel::pair::draw_row {p g units y0 pads} {
     for {set s $first} {$s <= $last} {incr s} {
         set x [expr {$s * $pitch}]
         set net [strip_net $units $nd $s]
-        rect ndc [expr {$x - $hc}] [expr {$y0 + $cdir}] [expr {$x + $hc}] [expr {$top - $cdir}]
+        rect $contacttype [expr {$x - $hc}] [expr {$y0 + $cdir}] [expr {$x + $hc}] [expr {$top - $cdir}]
         rect mcon [expr {$x - $hc}] [expr {$y0 + $cdir}] [expr {$x + $hc}] [expr {$top - $cdir}]
         set li_low [expr {$y0 + $cdir - $lienc}]
         set li_high [expr {$top - $cdir + $lienc}]
@@ -446,14 +465,6 @@ proc cuarel::pair::draw {params {folder .}} {
         rect m2 $x1 [expr {$y0 + $w - [dict get $g strap_high]}] $x2 [expr {$y0 + $w - [dict get $g strap_low]}]
     }
 
-    # SUBSTRATE TAPS above and below the pair
-    set space [cuarel::rules::get met1.2]
-    set tx1 [expr {min([dict get $row first] * $pitch - [dict get $g half], $x1)}]
-    set tx2 [expr {max([dict get $row last] * $pitch + [dict get $g half], $x2)}]
-    set tap_top [tap $tx1 $tx2 [expr {[lindex $ys 0] + [dict get $g strap_high] + $space}]]
-    set tap_height [expr {[cuarel::rules::get licon.1] + 2 * [cuarel::rules::get licon.5c]}]
-    tap $tx1 $tx2 [expr {[lindex $ys end] + $w - [dict get $g strap_high] - $space - $tap_height}]
-
     # PORTS on the top row, each on a small spot of plain metal away from vias
     set y0 [lindex $ys 0]
     set mid [expr {$y0 + $w / 2}]
@@ -470,11 +481,23 @@ proc cuarel::pair::draw {params {folder .}} {
     cuarel::geom::pin GB m1 $xb $yb [expr {$xb + $spot}] [expr {$yb + $spot}] 4
     set xs [expr {[dict get $row first] * $pitch - $hv1 - 6}]
     cuarel::geom::pin S m2 $xs [expr {$mid - $spot / 2}] [expr {$xs + $spot}] [expr {$mid + $spot / 2}] 5
-    lassign $tap_top tx1 ty1
-    cuarel::geom::pin B m1 $tx1 $ty1 [expr {$tx1 + $spot}] [expr {$ty1 + $spot}] 6
+
+    # BODY: tap strips above and below, or a guard ring around the whole pair
+    if {[dict get $p ring] eq "none"} {
+        set space [cuarel::rules::get met1.2]
+        set tx1 [expr {min([dict get $row first] * $pitch - [dict get $g half], $x1)}]
+        set tx2 [expr {max([dict get $row last] * $pitch + [dict get $g half], $x2)}]
+        set tap_top [tap $tx1 $tx2 [expr {[lindex $ys 0] + [dict get $g strap_high] + $space}]]
+        set tap_height [expr {[cuarel::rules::get licon.1] + 2 * [cuarel::rules::get licon.5c]}]
+        tap $tx1 $tx2 [expr {[lindex $ys end] + $w - [dict get $g strap_high] - $space - $tap_height}]
+        lassign $tap_top tx1 ty1
+        cuarel::geom::pin B m1 $tx1 $ty1 [expr {$tx1 + $spot}] [expr {$ty1 + $spot}] 6
+    } else {
+        cuarel::ring::around [dict get $p ring] 6
+    }
 
     select clear
-    save [file join $folder $name]
+    cuarel::geom::save $name $folder
     return $name
 }
 

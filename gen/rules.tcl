@@ -8,6 +8,7 @@ namespace eval cuarel::rules {
     # DIFF AND TAP
     variable difftap.1 30       ;# diff width 0.15
     variable difftap.3 54       ;# diff to diff 0.27
+    variable difftap.10 36      ;# nwell around ntap 0.18
     variable nsd.10b   14022    ;# tap area 0.07011 um2 (units^2)
 
     # POLY
@@ -27,6 +28,8 @@ namespace eval cuarel::rules {
     variable licon.8a  16       ;# poly around contact, one direction 0.08
     variable licon.11  11       ;# diff contact to gate 0.055
     variable licon.14  38       ;# poly contact to diff 0.19
+    variable licon.9   22       ;# poly contact to psdm 0.11
+    variable psdm.5a   25       ;# psdm around pdiff 0.125
 
     # LI
     variable li.1 34            ;# width 0.17

@@ -60,7 +60,7 @@ test bad-grid {w off the 5 nm grid} -body {
 
 test bad-device {unknown device} -body {
     refused bad-device {device nokit}
-} -result {pair: unknown device nokit (known: nfet_01v8_lvt, nfet_01v8)}
+} -result {pair: unknown device nokit (known: nfet_01v8_lvt, nfet_01v8, pfet_01v8)}
 
 test bad-style {unknown style} -body {
     refused bad-style {style ring}
@@ -132,6 +132,31 @@ test name-given {a matching name is accepted} -body {
     name_of {w 0.42 name pair_id_nlvt_w0p42_l0p15_nf4_d1}
 } -result pair_id_nlvt_w0p42_l0p15_nf4_d1
 
+# BODY TIES
+test ring-pfet-bare {a pfet pair without its n-well ring} -body {
+    refused ring-pfet-bare {device pfet_01v8}
+} -result {pair: ring none is not allowed for pfet_01v8 (allowed: n)}
+
+test ring-pfet-ptap {a pfet pair in a ptap ring} -body {
+    refused ring-pfet-ptap {device pfet_01v8 ring p}
+} -result {pair: ring p is not allowed for pfet_01v8 (allowed: n)}
+
+test ring-nfet-ntap {an nfet pair in an n-well ring} -body {
+    refused ring-nfet-ntap {ring n}
+} -result {pair: ring n is not allowed for nfet_01v8_lvt (allowed: none, p)}
+
+test ring-unknown {a ring kind that does not exist} -body {
+    refused ring-unknown {ring x}
+} -result {pair: ring x is not allowed for nfet_01v8_lvt (allowed: none, p)}
+
+test name-ring-nfet {a ringed nfet pair carries _rp} -body {
+    name_of {style cc device nfet_01v8_lvt w 2 l 0.3 nf 8 nd 1 ring p}
+} -result pair_cc_nlvt_w2p00_l0p30_nf8_d1_rp
+
+test name-ring-pfet {a pfet pair carries _rn} -body {
+    name_of {style id device pfet_01v8 w 0.42 l 0.15 nf 4 nd 1 ring n}
+} -result pair_id_p_w0p42_l0p15_nf4_d1_rn
+
 # NETLIST
 test spice-interdigitated {finger order and nets of one instance} -body {
     set file [open [file join $root tests cases pair_id_nlvt_w0p42_l0p15_nf4_d1.spice]]
@@ -139,6 +164,12 @@ test spice-interdigitated {finger order and nets of one instance} -body {
     close $file
     expr {[cuarel::pair::spice {style id device nfet_01v8_lvt w 0.42 l 0.15 nf 4 nd 1}] eq $expected}
 } -result 1
+
+test spice-pfet {a pfet pair uses the pfet model on every finger} -body {
+    set text [cuarel::pair::spice {style id device pfet_01v8 w 1 l 0.15 nf 4 nd 1 ring n}]
+    list [regexp -all -line {^X\S+ .* B sky130_fd_pr__pfet_01v8 W=1 L=0.15$} $text] \
+        [regexp -all -line {nfet} $text]
+} -result {10 0}
 
 test spice-centroid {device counts over two rows} -body {
     set text [cuarel::pair::spice {style cc device nfet_01v8 w 1 l 0.3 nf 8 nd 3}]
@@ -182,6 +213,14 @@ test draw-ports {the saved cell has the six ports in order} -constraints magic -
     ports_of [draw_good draw-ports]
 } -cleanup {
     file delete -force [file join $root build test draw-ports]
+} -result {DA DB GA GB S B}
+
+test draw-ports-ring {a ringed pfet pair keeps the six ports in order} -constraints magic -body {
+    set folder [fresh_folder draw-ports-ring]
+    set name [cuarel::pair::draw {style id device pfet_01v8 w 0.42 l 0.15 nf 4 nd 1 ring n} $folder]
+    ports_of [file join $folder $name.mag]
+} -cleanup {
+    file delete -force [file join $root build test draw-ports-ring]
 } -result {DA DB GA GB S B}
 
 # SWEEP

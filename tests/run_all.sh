@@ -21,6 +21,7 @@ step() {
 step build make views
 step tcltest make --no-print-directory unit-tcl
 step pytest make --no-print-directory unit-py
+step rules make --no-print-directory rules
 step signoff-prims signoff run signoff/prims.toml
 
 echo "$passed passed, $failed failed"

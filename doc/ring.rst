@@ -1,0 +1,53 @@
+Guard ring
+==========
+
+The ring generator (``gen/ring.tcl``) draws a closed tap ring around an opening. A p ring is
+ptap on the substrate. An n ring is ntap inside an n-well that covers the ring and its
+opening, so a pfet placed inside sits in that well. The tap is one contact wide with the
+contact enclosure on both sides (0.29 um). Local interconnect and a metal1 strap cover the
+whole tap footprint, so the strap is closed too.
+
+Every side is contacted along its length. The long sides carry contacts from end to end,
+and the short sides stop one mcon spacing short of them, so the stacked licon and mcon cuts
+of neighbouring sides keep their spacing at the corners.
+
+Two uses share one drawing procedure (``cuarel::ring::paint``):
+
+* ``cuarel::ring::draw`` saves a bare ring cell around a w x h um opening, named as in
+  ``ring_n_w4p00_h8p00``. A block can place it around cells of its own.
+* ``cuarel::ring::around`` paints a ring into the cell being drawn, around everything drawn
+  so far, with diff/tap.3 (0.27 um) of clearance. The pair generator uses it for its ring
+  option.
+
+The opening must be at least 0.5 um in each direction, which leaves room for a contact on
+the short sides between the contacts of the long ones.
+
+Ports
+-----
+
+=====  ======  ==============================================
+Port   Layer   Function
+=====  ======  ==============================================
+B      met1    body: substrate (p ring) or n-well (n ring)
+=====  ======  ==============================================
+
+Sweep and checks
+----------------
+
+``tests/cases/rings.tcl`` holds six bare rings, three of each kind, from the smallest
+opening to long thin ones. ``tests/cases/pairs.tcl`` adds six ringed pairs: two nfet_01v8_lvt
+pairs in p rings and four pfet_01v8 pairs in n rings, in both styles.
+
+In ``signoff run signoff/prims.toml --only drc,lvs`` (signoff 1.6c, 2026-12-24) all 22
+cells of the sweep were clean in DRC, and the 16 pairs, ringed ones included, matched their
+schematics in LVS. signoff's lvs refuses the six bare rings because their schematics hold
+no device. That item stays on the pending list as a tool row, and
+``tests/test_ring_lvs.py`` stands in for it. The test runs ``signoff extract`` on every
+ring, which matches the port label, and then requires the extracted netlist to have port B
+alone and no device.
+
+Extraction cannot see whether a ring is closed, so the layout rule script
+(``rules/check.py``) looks at the merged tap of every ringed cell in the GDS that Magic
+writes. The tap must form one polygon with a hole that holds every device of the cell, and
+a cut through the tap fails even where the metal1 strap still joins the two ends. A cut
+ring is a planted fault of ``signoff/prims.toml``.

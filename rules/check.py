@@ -1,0 +1,269 @@
+import sys
+
+import klayout.db as db
+
+# SKY130 GDS LAYERS
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "psdm": (94, 20),
+    "nsdm": (93, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+}
+STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+LABELS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}  # text on datatype 5
+SUPPLIES = {"VDD", "VSS", "VPWR", "VGND", "VPB", "VNB"}
+
+
+class Failure(Exception):
+    pass
+
+
+def coordinates(point, dbu):
+    return f"{point.x * dbu:.3f}, {point.y * dbu:.3f}"
+
+
+def place(point, dbu):
+    return f"({coordinates(point, dbu)})"
+
+
+def read_top(path):
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Failure(f"cannot read GDS ({str(error).split(' in Layout.read')[0]})")
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise Failure(f"{len(tops)} top cells, expected exactly one")
+    top = tops[0]
+    top.flatten(True)
+    if top.bbox().empty():
+        raise Failure(f"cell {top.name} holds no shapes")
+    return layout, top
+
+
+# Ring kind from the cell name: "p", "n", or None for a cell drawn without a ring.
+def ring_kind(name):
+    if name.startswith("ring_p_"):
+        return "p"
+    if name.startswith("ring_n_"):
+        return "n"
+    if name.startswith("pair_"):
+        return {"_rp": "p", "_rn": "n"}.get(name[-3:])
+    raise Failure(f"cell {name}: no ring expectation for this name")
+
+
+def region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+# RING CLOSURE
+
+# The hole of the tap that leaves the fewest devices outside it, as
+# (tap polygon, hole region, devices outside), or None when the tap has no hole.
+def best_hole(tap, devices):
+    best = None
+    for polygon in tap.each_merged():
+        for index in range(polygon.holes()):
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            outside = devices.not_inside(hole)
+            if best is None or outside.count() < best[2].count():
+                best = (polygon, hole, outside)
+    return best
+
+
+def closes(tap, devices):
+    hole = best_hole(tap, devices)
+    return hole is not None and hole[2].is_empty()
+
+
+# Closes the tap with growing squares until it holds every device, then keeps the
+# filled pieces without which it would open again. A cut wider than the opening
+# cannot be bridged this way and yields no gap.
+def gaps(tap, devices):
+    box = tap.bbox()
+    limit = max(box.width(), box.height()) // 2
+    size = 1
+    while size <= limit:
+        closed = tap.sized(size).sized(-size)
+        if closes(closed, devices):
+            pieces = (closed - tap).each_merged()
+            return [piece.bbox().center() for piece in pieces
+                    if not closes(closed - db.Region(piece), devices)]
+        size = max(size + 1, size * 5 // 4)
+    return []
+
+
+def ring_misses(layout, top, kind):
+    dbu = layout.dbu
+    tap = region(layout, top, "tap").merged()
+    devices = region(layout, top, "diff").merged()
+    if tap.is_empty():
+        return ["ring not closed: no tap drawn"]
+
+    misses = []
+    hole = best_hole(tap, devices)
+    if hole is None:
+        ring = tap
+        cuts = gaps(tap, devices)
+        for point in cuts:
+            misses.append(f"ring not closed: merged tap has no hole (gap near {coordinates(point, dbu)})")
+        if not cuts:
+            box = tap.bbox()
+            misses.append("ring not closed: merged tap has no hole "
+                          f"(tap spans {place(box.p1, dbu)} to {place(box.p2, dbu)})")
+    else:
+        ring = db.Region(hole[0])
+        for device in hole[2].each():
+            misses.append(f"device at {place(device.bbox().center(), dbu)} lies outside the ring")
+
+    # TAP KIND
+    if kind == "p":
+        wrong = [(ring - region(layout, top, "psdm"), "is not under psdm"),
+                 (ring & region(layout, top, "nwell"), "lies in nwell")]
+    else:
+        wrong = [(ring - region(layout, top, "nsdm"), "is not under nsdm"),
+                 (ring - region(layout, top, "nwell"), "lies outside nwell")]
+    for pieces, text in wrong:
+        if not pieces.is_empty():
+            first = next(iter(pieces.each_merged()))
+            misses.append(f"{kind} ring tap at {place(first.bbox().center(), dbu)} {text}")
+    return misses
+
+
+# DUMMIES
+
+class Extraction:
+    def __init__(self, layout, top):
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {name: self.l2n.make_layer(layout.layer(*number), name) for name, number in LAYERS.items()}
+        diff = layers["diff"]
+        poly = layers["poly"]
+        gate = diff & poly
+        source_drain = diff - poly
+        self.l2n.register(gate, "gate")
+        self.l2n.register(source_drain, "source_drain")
+        self.l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
+                                 {"SD": source_drain, "G": gate, "P": poly})
+
+        # CONNECTIVITY
+        # Source and drain join through diff minus poly, never through the channel.
+        for name in ["tap", "poly", "licon"] + STACK:
+            self.l2n.connect(layers[name])
+        self.l2n.connect(source_drain)
+        for lower in (source_drain, layers["tap"], poly):
+            self.l2n.connect(lower, layers["licon"])
+        self.l2n.connect(layers["licon"], layers["li"])
+        for lower, upper in zip(STACK, STACK[1:]):
+            self.l2n.connect(layers[lower], layers[upper])
+        for name, number in LABELS.items():
+            text = self.l2n.make_text_layer(layout.layer(number, 5), f"{name}_label")
+            self.l2n.connect(layers[name], text)
+        self.l2n.extract_netlist()
+        self.tap = layers["tap"]
+
+        circuit = self.l2n.netlist().circuit_by_name(top.name)
+        if circuit is None:
+            raise Failure(f"cell {top.name}: no netlist extracted")
+        # extracted devices sit at the centre of their gate's bounding box
+        devices = {}
+        for device in circuit.each_device():
+            centre = device.trans.disp
+            devices[(round(centre.x / self.dbu), round(centre.y / self.dbu))] = device
+
+        # ROWS, one per merged diff polygon, gates in order along it
+        gates = region(layout, top, "diff") & region(layout, top, "poly")
+        self.rows = []
+        for row in region(layout, top, "diff").merged().each():
+            fingers = []
+            for polygon in gates.interacting(db.Region(row)).each_merged():
+                centre = polygon.bbox().center()
+                device = devices.get((centre.x, centre.y))
+                if device is None:
+                    raise Failure(f"cell {top.name}: gate at {place(centre, self.dbu)} was not extracted")
+                fingers.append((centre, polygon, device))
+            xs = [centre.x for centre, _, _ in fingers]
+            ys = [centre.y for centre, _, _ in fingers]
+            if fingers and max(xs) - min(xs) >= max(ys) - min(ys):
+                fingers.sort(key=lambda finger: (finger[0].x, finger[0].y))
+            else:
+                fingers.sort(key=lambda finger: (finger[0].y, finger[0].x))
+            self.rows.append((row, fingers))
+        self.rows.sort(key=lambda row: (-row[0].bbox().top, row[0].bbox().left))
+
+    def nets(self, device):
+        return [device.net_for_terminal(device.device_class().terminal_id(name)) for name in "GSD"]
+
+    def is_supply(self, net):
+        names = {part.strip().upper() for part in (net.name or "").split(",")}
+        return bool(names & SUPPLIES) or not self.l2n.shapes_of_net(net, self.tap, True).is_empty()
+
+    def is_dummy(self, device):
+        gate, source, drain = self.nets(device)
+        return gate.cluster_id == source.cluster_id == drain.cluster_id or self.is_supply(gate)
+
+
+def dummy_misses(layout, top):
+    extraction = Extraction(layout, top)
+    misses = []
+    for row, fingers in extraction.rows:
+        where = place(row.bbox().center(), layout.dbu)
+        if len(fingers) < 2:
+            misses.append(f"row at {where} has {len(fingers)} gate(s), too few for a dummy at each end")
+            continue
+        for end, (centre, _, device) in (("first", fingers[0]), ("last", fingers[-1])):
+            if extraction.is_dummy(device):
+                continue
+            names = [net.expanded_name() for net in extraction.nets(device)]
+            misses.append(f"row at {where}: {end} gate at {place(centre, layout.dbu)} "
+                          "is not a dummy (gate {}, source {}, drain {})".format(*names))
+    return misses
+
+
+def main(paths):
+    if not paths:
+        print("usage: check.py GDS [GDS ...]", file=sys.stderr)
+        return 2
+
+    cells = 0
+    misses = 0
+    failed = 0
+    for path in paths:
+        try:
+            layout, top = read_top(path)
+            kind = ring_kind(top.name)
+            found = ring_misses(layout, top, kind) if kind else []
+            found += dummy_misses(layout, top)
+        except Failure as error:
+            print(f"rules: {path}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        cells += 1
+        misses += len(found)
+        for miss in found:
+            print(f"rules: {top.name}: {miss}")
+
+    summary = f"rules: {cells} cells, {misses} misses"
+    if failed:
+        summary += f", {failed} files failed"
+    print(summary)
+    if failed:
+        return 2
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
