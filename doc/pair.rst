@@ -84,9 +84,12 @@ pair_cc_p_w4p00_l0p50_nf4_d1_rn     0.34   0.34   0.35
 pair_cc_p_w1p00_l0p30_nf12_d2_rn    0.02   0.02   0.02
 ==================================  =====  =====  =====
 
-``make crossings`` ran the same bench once beyond the corners. The worst values were 1.70 %
-at ss and -40 C, 1.44 % at ff, 125 C and 1.33 V, 1.62 % at ss with low R and C, and 1.48 %
-at ff with high R and C, each on a minimum interdigitated pair.
+``make crossings`` ran the same bench once beyond the corners, on all 16 pairs (signoff
+1.6c, 2026-12-24). The worst values were 1.70 % at ss and -40 C, 1.44 % at ff, 125 C and
+1.33 V, 1.62 % at ss with low R and C, and 1.48 % at ff with high R and C, each on a minimum
+interdigitated nfet pair. The worst ringed pair was the minimum pfet pair
+pair_id_p_w0p42_l0p15_nf4_d1_rn at every crossing, with 1.53 %, 1.44 %, 1.49 % and 1.45 %
+in the same order.
 
 Notes
 -----
