@@ -25,6 +25,16 @@ proc cuarel::geom::um {units} {
     return $text
 }
 
+# Internal units to a name tag with at least two decimals: 0.42 -> 0p42, 4 -> 4p00,
+# 0.425 -> 0p425
+proc cuarel::geom::tag {units} {
+    set text [format %.3f [expr {$units / 200.0}]]
+    if {[string index $text end] eq "0"} {
+        set text [string range $text 0 end-1]
+    }
+    return [string map {. p} $text]
+}
+
 # Paint one rectangle (internal units) with a Magic type.
 proc cuarel::geom::rect {type x1 y1 x2 y2} {
     foreach v [list $x1 $y1 $x2 $y2] {
@@ -53,4 +63,14 @@ proc cuarel::geom::pin {name type x1 y1 x2 y2 index} {
 proc cuarel::geom::save {name folder} {
     ::magic::cellname filepath $name $folder
     ::magic::save
+}
+
+# Loads or creates cell name as the edit cell, empty, on the internal grid.
+proc cuarel::geom::open_cell {name} {
+    ::magic::load $name -silent
+    ::magic::units internal
+    ::magic::snap internal
+    ::magic::box values -1000000 -1000000 1000000 1000000
+    ::magic::erase *
+    ::magic::erase labels
 }

@@ -80,7 +80,7 @@ proc cuarel::pair::check {params} {
     }
 
     set name [format "pair_%s_%s_w%s_l%s_nf%d_d%d" $style [dict get $spec short] \
-        [tag $w] [tag $l] $nf $nd]
+        [cuarel::geom::tag $w] [cuarel::geom::tag $l] $nf $nd]
     if {$ring ne "none"} {
         append name _r$ring
     }
@@ -89,11 +89,6 @@ proc cuarel::pair::check {params} {
     }
     dict set p name $name
     return $p
-}
-
-# 0.42 -> 0p42, 4 -> 4p00, 0.425 -> 0p425
-proc cuarel::pair::tag {units} {
-    cuarel::ring::tag $units
 }
 
 # FINGER PATTERN
@@ -427,12 +422,7 @@ proc cuarel::pair::draw {params {folder .}} {
     set count [llength [lindex $rows 0]]
     set centre [expr {$count * $pitch}]
 
-    load $name -silent
-    units internal
-    snap internal
-    box values -1000000 -1000000 1000000 1000000
-    erase *
-    erase labels
+    cuarel::geom::open_cell $name
 
     set hv1 [expr {[cuarel::rules::get via1_area] / 2}]
     if {[dict get $p style] eq "id"} {

@@ -47,22 +47,13 @@ proc cuarel::ring::check {params} {
         }
     }
 
-    set name [format "ring_%s_w%s_h%s" $kind \
-        [tag [cuarel::geom::units [dict get $p w]]] [tag [cuarel::geom::units [dict get $p h]]]]
+    set name [format "ring_%s_w%s_h%s" $kind [cuarel::geom::tag [cuarel::geom::units [dict get $p w]]] \
+        [cuarel::geom::tag [cuarel::geom::units [dict get $p h]]]]
     if {[dict exists $params name] && [dict get $params name] ne $name} {
         error "ring: name [dict get $params name] does not match the parameters ($name)"
     }
     dict set p name $name
     return $p
-}
-
-# 0.5 -> 0p50, 12 -> 12p00, 0.505 -> 0p505
-proc cuarel::ring::tag {units} {
-    set text [format %.3f [expr {$units / 200.0}]]
-    if {[string index $text end] eq "0"} {
-        set text [string range $text 0 end-1]
-    }
-    return [string map {. p} $text]
 }
 
 # SPICE VIEW
@@ -163,12 +154,7 @@ proc cuarel::ring::draw {params {folder .}} {
     set w [cuarel::geom::units [dict get $p w]]
     set h [cuarel::geom::units [dict get $p h]]
 
-    load $name -silent
-    units internal
-    snap internal
-    box values -1000000 -1000000 1000000 1000000
-    erase *
-    erase labels
+    cuarel::geom::open_cell $name
 
     paint [dict get $p kind] 0 0 $w $h
     label_port 0 0 1

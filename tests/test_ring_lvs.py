@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -50,23 +52,12 @@ def test_body_finds_a_device(tmp_path):
     assert ports == ["x", "B"] and len(devices) == 1
 
 
-def test_body_refuses_garbled(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("B 0 1f\n.ends\n", "no .subckt line"),
+    (".subckt x B\nL1 B 0 1n\n.ends\n", "unread lines"),
+])
+def test_body_refuses_garbled(tmp_path, text, message):
     path = tmp_path / "x.spice"
-    path.write_text("B 0 1f\n.ends\n")
-    try:
+    path.write_text(text)
+    with pytest.raises(AssertionError, match=message):
         body(path)
-    except AssertionError as error:
-        assert "no .subckt line" in str(error)
-    else:
-        raise AssertionError("a netlist with no .subckt line was read")
-
-
-def test_body_refuses_unknown_line(tmp_path):
-    path = tmp_path / "x.spice"
-    path.write_text(".subckt x B\nL1 B 0 1n\n.ends\n")
-    try:
-        body(path)
-    except AssertionError as error:
-        assert "unread lines" in str(error)
-    else:
-        raise AssertionError("an inductor line was taken as wiring")
