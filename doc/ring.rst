@@ -50,4 +50,6 @@ Extraction cannot see whether a ring is closed, so the layout rule script
 (``rules/check.py``) looks at the merged tap of every ringed cell in the GDS that Magic
 writes. The tap must form one polygon with a hole that holds every device of the cell, and
 a cut through the tap fails even where the metal1 strap still joins the two ends. A cut
-ring is a planted fault of ``signoff/prims.toml``.
+ring is a planted fault of ``signoff/prims.toml``. The same script requires each row of gates
+to end in dummies: as many at each end as the pair's name declares (``_d2`` means two), one
+for any other cell.

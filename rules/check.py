@@ -1,3 +1,4 @@
+import re
 import sys
 
 import klayout.db as db
@@ -63,6 +64,12 @@ def ring_kind(name):
     if name.startswith("pair_"):
         return {"_rp": "p", "_rn": "n"}.get(name[-3:])
     raise Failure(f"cell {name}: no ring expectation for this name")
+
+
+# Dummies at each row end from the cell name: a pair named ..._d2 carries two, any other cell one.
+def dummies_per_end(name):
+    found = re.search(r"_d(\d+)(?:_r[pn])?$", name) if name.startswith("pair_") else None
+    return int(found.group(1)) if found else 1
 
 
 def region(layout, top, name):
@@ -218,18 +225,21 @@ class Extraction:
 
 def dummy_misses(layout, top):
     extraction = Extraction(layout, top)
+    count = dummies_per_end(top.name)
     misses = []
     for row, fingers in extraction.rows:
         where = place(row.bbox().center(), layout.dbu)
-        if len(fingers) < 2:
-            misses.append(f"row at {where} has {len(fingers)} gate(s), too few for a dummy at each end")
+        if len(fingers) < 2 * count:
+            misses.append(f"row at {where} has {len(fingers)} gate(s), too few for {count} dummy gate(s) at each end")
             continue
-        for end, (centre, _, device) in (("first", fingers[0]), ("last", fingers[-1])):
-            if extraction.is_dummy(device):
-                continue
-            names = [net.expanded_name() for net in extraction.nets(device)]
-            misses.append(f"row at {where}: {end} gate at {place(centre, layout.dbu)} "
-                          "is not a dummy (gate {}, source {}, drain {})".format(*names))
+        for end, ordered in (("first", fingers), ("last", fingers[::-1])):
+            for index, (centre, _, device) in enumerate(ordered[:count]):
+                if extraction.is_dummy(device):
+                    continue
+                which = f"{end} gate" if index == 0 else f"gate {index + 1} from the {end} end"
+                names = [net.expanded_name() for net in extraction.nets(device)]
+                misses.append(f"row at {where}: {which} at {place(centre, layout.dbu)} "
+                              "is not a dummy (gate {}, source {}, drain {})".format(*names))
     return misses
 
 

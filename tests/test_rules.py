@@ -232,7 +232,47 @@ def test_single_gate_row_fails(tmp_path):
     row(drawing, ["S", "S"], ["S"])
     result = check(drawing.save(tmp_path / "single.gds"))
     assert result.returncode == 1
-    assert "has 1 gate(s), too few for a dummy at each end" in result.stdout
+    assert "has 1 gate(s), too few for 1 dummy gate(s) at each end" in result.stdout
+
+
+# A pair named _d2 needs two dummies at each end; one is a miss, three pass.
+STRIPS_D2 = ["S", "S", "S", "DA", "S", "DB", "S", "S", "S"]
+GATES_D2 = ["S", "S", "GA", "GA", "GB", "GB", "S", "S"]
+
+
+def test_two_dummies_pass(tmp_path):
+    drawing = Drawing("pair_test_d2")
+    row(drawing, STRIPS_D2, GATES_D2)
+    assert passes(check(drawing.save(tmp_path / "d2.gds")))
+
+
+@pytest.mark.parametrize("name, strips, gates, code", [
+    ("pair_test_d2", STRIPS, GATES, 1),
+    ("pair_test_d1", STRIPS_D2, GATES_D2, 0),
+    ("pair_test_d3_rp", STRIPS_D2, GATES_D2, 1),
+])
+def test_declared_dummy_count(tmp_path, name, strips, gates, code):
+    drawing = Drawing(name)
+    row(drawing, strips, gates)
+    if name.endswith("_rp"):
+        ring(drawing, "p", -2.5, -6.0, 8.8, 1.0)
+    result = check(drawing.save(tmp_path / "count.gds"))
+    assert result.returncode == code, result.stdout
+    if code:
+        assert re.search(r"gate \d from the first end at .* is not a dummy", result.stdout), result.stdout
+        assert re.search(r"gate \d from the last end at .* is not a dummy", result.stdout), result.stdout
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_outer_dummy_of_two_removed_fails(tmp_path, end):
+    drawing = Drawing("pair_test_d2")
+    row(drawing, STRIPS_D2, GATES_D2)
+    path = drawing.save(tmp_path / "intact.gds")
+    damage("remove_dummy.py", path, tmp_path / "removed.gds", "--end", end, "--count", "1")
+    result = check(tmp_path / "removed.gds")
+    assert result.returncode == 1
+    assert re.search(rf"gate 2 from the {end} end at .* is not a dummy \(gate G[AB], ", result.stdout), result.stdout
+    assert len(result.stdout.splitlines()) == 2, result.stdout
 
 
 # FILES THAT CANNOT BE CHECKED
@@ -311,3 +351,12 @@ def test_remove_built_dummy_fails(tmp_path, end):
     result = check(tmp_path / source.name)
     assert result.returncode == 1
     assert f"{end} gate at" in result.stdout and "is not a dummy" in result.stdout
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_remove_outer_built_dummy_fails(tmp_path, end):
+    source = built("pair_*_d2*.gds")[0]
+    damage("remove_dummy.py", source, tmp_path / source.name, "--end", end, "--count", "1")
+    result = check(tmp_path / source.name)
+    assert result.returncode == 1
+    assert f"gate 2 from the {end} end at" in result.stdout and "is not a dummy" in result.stdout

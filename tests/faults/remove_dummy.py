@@ -1,7 +1,7 @@
 # Deliberate test bug: removes the end dummies of a built cell's first row so that the layout
 # rule script must fail.
-# Every dummy gate at the chosen end of the first row (the one that reaches highest) loses its
-# poly over diffusion. Poly that joins only those gates goes with it, and so do the poly
+# The dummy gates at the chosen end of the first row (the one that reaches highest), all of them
+# or the outermost --count, lose their poly over diffusion. Poly that joins only those gates goes with it, and so do the poly
 # contacts on that poly. The diffusion stays, so the next gate in becomes the row's end.
 import argparse
 import sys
@@ -24,6 +24,7 @@ def main():
     parser.add_argument("source", help="GDS to read")
     parser.add_argument("target", help="GDS to write, may be the source")
     parser.add_argument("--end", choices=["first", "last"], required=True)
+    parser.add_argument("--count", type=int, help="outermost dummies to remove (default: every dummy at that end)")
     args = parser.parse_args()
 
     try:
@@ -46,6 +47,11 @@ def main():
         sys.exit(f"remove_dummy: {top.name}: row at {where} has no dummy at its {args.end} end")
     if count == len(fingers):
         sys.exit(f"remove_dummy: {top.name}: row at {where} has no active gate")
+    if args.count is not None:
+        if not 1 <= args.count <= count:
+            sys.exit(f"remove_dummy: {top.name}: row at {where} has {count} dummies at its {args.end} end, "
+                     f"cannot remove {args.count}")
+        count = args.count
     removed = db.Region([polygon for _, polygon, _ in fingers[:count]])
     kept = db.Region([polygon for _, polygon, _ in fingers[count:]])
 

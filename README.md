@@ -11,7 +11,7 @@ interdigitated and common-centroid pairs of nfet_01v8_lvt, nfet_01v8 or pfet_01v
 dummies, tied by substrate tap strips or by a guard ring. The ring generator (`gen/ring.tcl`)
 draws closed ptap rings and ntap rings in an n-well. The layout rule script
 (`rules/check.py`, KLayout Python) checks on the GDS that every ring is closed around its
-devices and that every row of gates ends in dummies. The size sweeps are in
+devices and that every row of gates ends in the dummies its cell name declares. The size sweeps are in
 `tests/cases/pairs.tcl` and `tests/cases/rings.tcl`. The mirror array and the MiM array
 follow. What is not built or not met yet is listed in `signoff/pending`.
 
