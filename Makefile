@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
-CASES   := tests/cases/pairs.tcl tests/cases/rings.tcl
+CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/rings.tcl
 
 .PHONY: all prims rules views cells unit unit-tcl unit-py test crossings clean
 
@@ -15,10 +15,10 @@ build/stamp.mag: gen/*.tcl $(CASES)
 	$(MAGIC) gen/build.tcl
 	touch $@
 
-build/views/pair.sp build/views/prims.cells.toml: gen/*.tcl $(CASES)
+build/views/pair.sp build/views/mirror.sp build/views/prims.cells.toml: gen/*.tcl $(CASES)
 	tclsh gen/sweep.tcl build/views
 
-views: build/stamp.mag build/views/pair.sp
+views: build/stamp.mag build/views/pair.sp build/views/mirror.sp
 
 # Copies freshly built views over the committed ones; signoff's rebuilt check holds them equal.
 cells: views
@@ -26,6 +26,7 @@ cells: views
 	cp build/cells/*.spice cells/
 	cp build/views/prims.cells.toml signoff/prims.cells.toml
 	cp build/views/pair.sp benches/pair.sp
+	cp build/views/mirror.sp benches/mirror.sp
 
 # LAYOUT RULES AND SIGN-OFF
 rules: views
@@ -52,6 +53,8 @@ clean:
 # Crossings beyond the corners (slow and cold, fast and hot at low supply, ss with low C,
 # ff with high C); run once outside CI before the corners count as closed.
 crossings: views
-	for corner in ss_cold ff_hot_lowvdd ss_lowc ff_highc; do \
-		signoff sim analysis/crossings_prims.toml pair --corner $$corner --samples 0 || exit 1; \
+	for bench in pair mirror; do \
+		for corner in ss_cold ff_hot_lowvdd ss_lowc ff_highc; do \
+			signoff sim analysis/crossings_prims.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
 	done

@@ -7,8 +7,8 @@ ordinary operation (O), at limits, errors and mode changes (L) and against the b
 Every finding changed the plan, and no requirement or limit was eased. The review graded
 only O6 (minor, listed here as low). The other grades are ours. Sections in the fix column
 are those of cuarel: architecture. We update a row when the part that covers it lands. The
-status below is that of release 1, with the pair generator, the guard rings and the layout
-rule script built.
+status below is that of release 1, with the pair generator, the guard rings, the mirror
+array and the layout rule script built.
 
 A second round (Q1, Q2 and H1, at the end of the table) came from reading the plan and the
 specification without simulation. We worked the arithmetic of each case again from its own
@@ -117,8 +117,10 @@ locked pending list until its bench or study lands.
      - cuarel: architecture, section 4.3. A base segment is always on and segments switch
        make-before-break. The span is chosen for settling at the ss low end and for current
        at the ff top. The benches sweep B at both ends of ICTRL.
-     - open, covered when the coarse word of release 3 lands (tuning and startup benches
-       with B swept)
+     - open. The mirror array has its base segment: ``base`` units on their own drain
+       port DBASE, which no bit of the word switches, and the mirror_ratio row holds its
+       ratio on the two swept arrays that carry one. The switching, the span and the
+       benches with B swept come with the coarse word of release 3.
    * - L5
      - A bisection over an ICTRL span of about 5:1 needs 8 steps to reach 80 MHz within
        0.5%, while the plan allowed about 7 runs per corner. The THD bench would miss its

@@ -17,7 +17,7 @@ Two uses share one drawing procedure (``cuarel::ring::paint``):
   ``ring_n_w4p00_h8p00``. A block can place it around cells of its own.
 * ``cuarel::ring::around`` paints a ring into the cell being drawn, around everything drawn
   so far, with diff/tap.3 (0.27 um) of clearance. The pair generator uses it for its ring
-  option.
+  option, and the mirror generator for the ring that every mirror array carries.
 
 The opening must be at least 0.5 um in each direction, which leaves room for a contact on
 the short sides between the contacts of the long ones.

@@ -1,11 +1,13 @@
-# Draws every pair and ring of the sweep into build/mag, writes each cell's GDS to build/gds
+# Draws every pair, mirror and ring of the sweep into build/mag, writes each cell's GDS to build/gds
 # and its SPICE view to build/cells.
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> gen/build.tcl
 # Magic exits 0 after an uncaught script error, so every failure ends in an explicit exit 1.
 
 if {[catch {
     source gen/pair.tcl
+    source gen/mirror.tcl
     source tests/cases/pairs.tcl
+    source tests/cases/mirrors.tcl
     source tests/cases/rings.tcl
     file mkdir build/mag build/cells build/gds
 } message]} {
@@ -16,6 +18,9 @@ if {[catch {
 set jobs {}
 foreach params $pairs {
     lappend jobs pair $params tests/cases/pairs.tcl
+}
+foreach params $mirrors {
+    lappend jobs mirror $params tests/cases/mirrors.tcl
 }
 foreach params $rings {
     lappend jobs ring $params tests/cases/rings.tcl

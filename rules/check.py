@@ -63,12 +63,20 @@ def ring_kind(name):
         return "n"
     if name.startswith("pair_"):
         return {"_rp": "p", "_rn": "n"}.get(name[-3:])
+    # A mirror array is always ringed: nfets in a ptap ring, pfets in an ntap ring.
+    if name.startswith("mirror_p_"):
+        return "n"
+    if name.startswith("mirror_n"):
+        return "p"
     raise Failure(f"cell {name}: no ring expectation for this name")
 
 
-# Dummies at each row end from the cell name: a pair named ..._d2 carries two, any other cell one.
+# Dummies at each row end from the cell name: a pair or mirror named ..._d2 carries two,
+# any other cell one.
 def dummies_per_end(name):
-    found = re.search(r"_d(\d+)(?:_r[pn])?$", name) if name.startswith("pair_") else None
+    found = None
+    if name.startswith(("pair_", "mirror_")):
+        found = re.search(r"_d(\d+)(?:_r[pn])?$", name)
     return int(found.group(1)) if found else 1
 
 

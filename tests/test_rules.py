@@ -334,7 +334,7 @@ def test_built_cells_pass():
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("pattern", ["*_rp.gds", "ring_p_*.gds"])
+@pytest.mark.parametrize("pattern", ["*_rp.gds", "ring_p_*.gds", "mirror_n*.gds", "mirror_p_*.gds"])
 @pytest.mark.parametrize("options", [[], ["--keep-metal"], ["--gap", "0.005"]])
 def test_cut_built_ring_fails(tmp_path, pattern, options):
     path = Path(shutil.copy(built(pattern)[0], tmp_path))
@@ -354,9 +354,25 @@ def test_remove_built_dummy_fails(tmp_path, end):
 
 
 @pytest.mark.parametrize("end", ["first", "last"])
-def test_remove_outer_built_dummy_fails(tmp_path, end):
-    source = built("pair_*_d2*.gds")[0]
+@pytest.mark.parametrize("pattern", ["pair_*_d2*.gds", "mirror_*_d2.gds"])
+def test_remove_outer_built_dummy_fails(tmp_path, end, pattern):
+    source = built(pattern)[0]
     damage("remove_dummy.py", source, tmp_path / source.name, "--end", end, "--count", "1")
     result = check(tmp_path / source.name)
     assert result.returncode == 1
     assert f"gate 2 from the {end} end at" in result.stdout and "is not a dummy" in result.stdout
+
+
+# A mirror's name sets its ring kind from the device's polarity.
+@pytest.mark.parametrize("pattern, kind", [("mirror_p_*.gds", "p"), ("mirror_nlvt_*.gds", "n"), ("mirror_n_*.gds", "n")])
+def test_built_mirror_with_other_name_fails(tmp_path, pattern, kind):
+    source = built(pattern)[0]
+    layout = db.Layout()
+    layout.read(str(source))
+    renamed = ("mirror_n_" if kind == "p" else "mirror_p_") + "swapped_d1"
+    layout.top_cell().name = renamed
+    layout.write(str(tmp_path / f"{renamed}.gds"))
+    result = check(tmp_path / f"{renamed}.gds")
+    assert result.returncode == 1
+    assert re.search(rf"^rules: {renamed}: {'p' if kind == 'p' else 'n'} ring tap at .* (is not under|lies)",
+                     result.stdout, re.M), result.stdout

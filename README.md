@@ -8,12 +8,15 @@ filters beside it.
 
 Release 1 is under way. The differential pair generator (`gen/pair.tcl`) draws
 interdigitated and common-centroid pairs of nfet_01v8_lvt, nfet_01v8 or pfet_01v8 with
-dummies, tied by substrate tap strips or by a guard ring. The ring generator (`gen/ring.tcl`)
-draws closed ptap rings and ntap rings in an n-well. The layout rule script
-(`rules/check.py`, KLayout Python) checks on the GDS that every ring is closed around its
-devices and that every row of gates ends in the dummies its cell name declares. The size sweeps are in
-`tests/cases/pairs.tcl` and `tests/cases/rings.tcl`. The mirror array and the MiM array
-follow. What is not built or not met yet is listed in `signoff/pending`.
+dummies, tied by substrate tap strips or by a guard ring. The mirror generator
+(`gen/mirror.tcl`) draws a binary-weighted current-mirror array, a diode unit and segments
+of 1, 2, 4, ... units in one ringed row with every segment centred, and an optional base
+segment on its own drain. The ring generator (`gen/ring.tcl`) draws closed ptap rings and
+ntap rings in an n-well. The layout rule script (`rules/check.py`, KLayout Python) checks on
+the GDS that every ring is closed around its devices and that every row of gates ends in the
+dummies its cell name declares. The size sweeps are in `tests/cases/pairs.tcl`,
+`tests/cases/mirrors.tcl` and `tests/cases/rings.tcl`. The MiM array follows. What is not
+built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
@@ -22,12 +25,14 @@ follow. What is not built or not met yet is listed in `signoff/pending`.
 | `make` | draws every swept instance, runs the layout rule script and `signoff run signoff/prims.toml` |
 | `make rules` | runs the layout rule script on the GDS of every swept instance |
 | `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script and the whole sign-off, and ends with `N passed, N failed` |
-| `make cells` | copies freshly built SPICE views, the cell list and the capacitance testbench over the committed ones |
+| `make cells` | copies freshly built SPICE views, the cell list and the pair and mirror testbenches over the committed ones |
+| `make crossings` | runs the pair and mirror benches once beyond the corners (outside CI) |
 | `bash .ci/run` | what CI runs: installs the Python packages, runs `make test`, prints `signoff/pending` |
 
 Generated files carry their generator in their first line. `cells/*.spice` come from
-`cuarel::pair::spice` and `cuarel::ring::spice`; `signoff/prims.cells.toml` and
-`benches/pair.sp` come from `gen/sweep.tcl`. The sign-off's rebuilt check holds each of them equal to a fresh build.
+`cuarel::pair::spice`, `cuarel::mirror::spice` and `cuarel::ring::spice`;
+`signoff/prims.cells.toml`, `benches/pair.sp` and `benches/mirror.sp` come from
+`gen/sweep.tcl`. The sign-off's rebuilt check holds each of them equal to a fresh build.
 
 ## Tools
 
