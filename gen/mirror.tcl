@@ -240,7 +240,11 @@ proc cuarel::mirror::draw {params {folder .}} {
     set strap_low [expr {min(0, $mid - $hv1)}]
     set strap_high [expr {max($w, $mid + $hv1)}]
     set track_pitch [expr {[cuarel::rules::get via1_area] + [cuarel::rules::get met2.2]}]
-    set track_low [expr {$strap_high + [cuarel::rules::get met2.2]}]
+    set gap [cuarel::rules::get met2.2]
+    if {$strap_high - $strap_low >= [cuarel::geom::units 3]} {
+        set gap [cuarel::rules::get met2.3b]
+    }
+    set track_low [expr {$strap_high + $gap}]
     set tracks [dict create]
     foreach segment [segments $p] {
         set low [expr {$track_low + [dict size $tracks] * $track_pitch}]
@@ -309,8 +313,10 @@ proc cuarel::mirror::draw {params {folder .}} {
         set mx1 [expr {$x - $hc - $m1enc}]
         set mx2 [expr {$x + $hc + $m1enc}]
         if {$net eq "S"} {
-            rect m1 $mx1 0 $mx2 $w
-            cuarel::pair::via1 $x $mid
+            # Via1 cuts run along the whole source column. With one cut per strip, the
+            # source drop moved the ratio of a 5 um wide unit by more than 1 %.
+            rect m1 [expr {$x - $hv1}] 0 [expr {$x + $hv1}] $w
+            rect via1 [expr {$x - $hv1}] $m1via [expr {$x + $hv1}] [expr {$w - $m1via}]
         } else {
             set yc [dict get $tracks $net]
             rect m1 $mx1 0 $mx2 $yc

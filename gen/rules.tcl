@@ -57,6 +57,7 @@ namespace eval cuarel::rules {
     # MET2
     variable met2.1 28          ;# width 0.14
     variable met2.2 28          ;# spacing 0.14
+    variable met2.3b 56         ;# spacing to metal2 wider than 3 um 0.28
     variable met2.4 11          ;# around via 0.055
     variable met2.5 17          ;# around via, one direction 0.085
     variable met2.6 2704        ;# area 0.0676 um2
