@@ -29,7 +29,6 @@ proc cuarel::mirror::defaults {} {
 # Parameter check; returns the completed dict with the cell name, or raises an error.
 proc cuarel::mirror::check {params} {
     variable fingers_max
-    set devices $cuarel::pair::devices
     if {[catch {dict size $params}]} {
         error "mirror: parameters must be a list of key value pairs (got $params)"
     }
@@ -40,20 +39,9 @@ proc cuarel::mirror::check {params} {
         }
     }
 
-    set device [dict get $p device]
-    if {![dict exists $devices $device]} {
-        error "mirror: unknown device $device (known: [join [dict keys $devices] {, }])"
-    }
-    set spec [dict get $devices $device]
-
-    set w [cuarel::geom::units [dict get $p w] "mirror: w"]
-    set l [cuarel::geom::units [dict get $p l] "mirror: l"]
-    if {$w < [cuarel::geom::units [dict get $spec wmin]]} {
-        error "mirror: w [dict get $p w] um is below the $device minimum of [dict get $spec wmin] um"
-    }
-    if {$l < [cuarel::geom::units [dict get $spec lmin]]} {
-        error "mirror: l [dict get $p l] um is below the $device minimum of [dict get $spec lmin] um"
-    }
+    set spec [cuarel::pair::device_spec mirror $p]
+    set w [cuarel::geom::units [dict get $p w]]
+    set l [cuarel::geom::units [dict get $p l]]
 
     foreach key {nf bits base nd} {
         if {![regexp {^(0|[1-9][0-9]{0,2})$} [dict get $p $key]]} {

@@ -27,9 +27,26 @@ proc cuarel::pair::defaults {} {
     return {style id device nfet_01v8_lvt w 1.0 l 0.15 nf 4 nd 1 ring none}
 }
 
+# Device entry for parameters p, after checking its name and the finger size against the
+# device's minimum; errors start with the generator's name.
+proc cuarel::pair::device_spec {generator p} {
+    variable devices
+    set device [dict get $p device]
+    if {![dict exists $devices $device]} {
+        error "$generator: unknown device $device (known: [join [dict keys $devices] {, }])"
+    }
+    set spec [dict get $devices $device]
+    foreach key {w l} {
+        set value [cuarel::geom::units [dict get $p $key] "$generator: $key"]
+        if {$value < [cuarel::geom::units [dict get $spec ${key}min]]} {
+            error "$generator: $key [dict get $p $key] um is below the $device minimum of [dict get $spec ${key}min] um"
+        }
+    }
+    return $spec
+}
+
 # Parameter check; returns the completed dict with the cell name, or raises an error.
 proc cuarel::pair::check {params} {
-    variable devices
     if {[catch {dict size $params}]} {
         error "pair: parameters must be a list of key value pairs (got $params)"
     }
@@ -44,20 +61,10 @@ proc cuarel::pair::check {params} {
     if {$style ni {id cc}} {
         error "pair: style must be id or cc (got $style)"
     }
+    set spec [device_spec pair $p]
     set device [dict get $p device]
-    if {![dict exists $devices $device]} {
-        error "pair: unknown device $device (known: [join [dict keys $devices] {, }])"
-    }
-    set spec [dict get $devices $device]
-
-    set w [cuarel::geom::units [dict get $p w] "pair: w"]
-    set l [cuarel::geom::units [dict get $p l] "pair: l"]
-    if {$w < [cuarel::geom::units [dict get $spec wmin]]} {
-        error "pair: w [dict get $p w] um is below the $device minimum of [dict get $spec wmin] um"
-    }
-    if {$l < [cuarel::geom::units [dict get $spec lmin]]} {
-        error "pair: l [dict get $p l] um is below the $device minimum of [dict get $spec lmin] um"
-    }
+    set w [cuarel::geom::units [dict get $p w]]
+    set l [cuarel::geom::units [dict get $p l]]
 
     foreach key {nf nd} {
         if {![regexp {^(0|[1-9][0-9]*)$} [dict get $p $key]]} {
