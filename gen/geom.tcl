@@ -5,6 +5,21 @@ namespace eval cuarel::geom {
     namespace export rect
 }
 
+# Parameters merged over a generator's defaults; refuses a list that is not key value pairs
+# and any key outside keys.
+proc cuarel::geom::params {generator defaults params keys} {
+    if {[catch {dict size $params}]} {
+        error "$generator: parameters must be a list of key value pairs (got $params)"
+    }
+    set p [dict merge $defaults $params]
+    foreach key [dict keys $p] {
+        if {$key ni $keys} {
+            error "$generator: unknown parameter $key"
+        }
+    }
+    return $p
+}
+
 # Micrometres to internal units; refuses values off the 5 nm grid.
 proc cuarel::geom::units {um {what value}} {
     if {![regexp {^[0-9]*\.?[0-9]+$|^[0-9]+\.$} $um] || $um > 10000} {

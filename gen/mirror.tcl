@@ -29,15 +29,7 @@ proc cuarel::mirror::defaults {} {
 # Parameter check; returns the completed dict with the cell name, or raises an error.
 proc cuarel::mirror::check {params} {
     variable fingers_max
-    if {[catch {dict size $params}]} {
-        error "mirror: parameters must be a list of key value pairs (got $params)"
-    }
-    set p [dict merge [defaults] $params]
-    foreach key [dict keys $p] {
-        if {$key ni {device w l nf bits base nd name}} {
-            error "mirror: unknown parameter $key"
-        }
-    }
+    set p [cuarel::geom::params mirror [defaults] $params {device w l nf bits base nd name}]
 
     set spec [cuarel::pair::device_spec mirror $p]
     set w [cuarel::geom::units [dict get $p w]]

@@ -47,15 +47,7 @@ proc cuarel::pair::device_spec {generator p} {
 
 # Parameter check; returns the completed dict with the cell name, or raises an error.
 proc cuarel::pair::check {params} {
-    if {[catch {dict size $params}]} {
-        error "pair: parameters must be a list of key value pairs (got $params)"
-    }
-    set p [dict merge [defaults] $params]
-    foreach key [dict keys $p] {
-        if {$key ni {style device w l nf nd ring name}} {
-            error "pair: unknown parameter $key"
-        }
-    }
+    set p [cuarel::geom::params pair [defaults] $params {style device w l nf nd ring name}]
 
     set style [dict get $p style]
     if {$style ni {id cc}} {

@@ -26,15 +26,7 @@ proc cuarel::ring::defaults {} {
 proc cuarel::ring::check {params} {
     variable kinds
     variable opening_min
-    if {[catch {dict size $params}]} {
-        error "ring: parameters must be a list of key value pairs (got $params)"
-    }
-    set p [dict merge [defaults] $params]
-    foreach key [dict keys $p] {
-        if {$key ni {kind w h name}} {
-            error "ring: unknown parameter $key"
-        }
-    }
+    set p [cuarel::geom::params ring [defaults] $params {kind w h name}]
 
     set kind [dict get $p kind]
     if {![dict exists $kinds $kind]} {
