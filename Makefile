@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
-CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/rings.tcl
+CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
 .PHONY: all prims rules views cells unit unit-tcl unit-py test crossings clean
 
@@ -15,10 +15,10 @@ build/stamp.mag: gen/*.tcl $(CASES)
 	$(MAGIC) gen/build.tcl
 	touch $@
 
-build/views/pair.sp build/views/mirror.sp build/views/prims.cells.toml: gen/*.tcl $(CASES)
+build/views/pair.sp build/views/mirror.sp build/views/mim.sp build/views/prims.cells.toml: gen/*.tcl $(CASES)
 	tclsh gen/sweep.tcl build/views
 
-views: build/stamp.mag build/views/pair.sp build/views/mirror.sp
+views: build/stamp.mag build/views/pair.sp build/views/mirror.sp build/views/mim.sp
 
 # Copies freshly built views over the committed ones; signoff's rebuilt check holds them equal.
 cells: views
@@ -27,6 +27,7 @@ cells: views
 	cp build/views/prims.cells.toml signoff/prims.cells.toml
 	cp build/views/pair.sp benches/pair.sp
 	cp build/views/mirror.sp benches/mirror.sp
+	cp build/views/mim.sp benches/mim.sp
 
 # LAYOUT RULES AND SIGN-OFF
 rules: views

@@ -1,4 +1,4 @@
-# Draws every pair, mirror and ring of the sweep into build/mag, writes each cell's GDS to build/gds
+# Draws every pair, mirror, MiM array and ring of the sweep into build/mag, writes each cell's GDS to build/gds
 # and its SPICE view to build/cells.
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> gen/build.tcl
 # Magic exits 0 after an uncaught script error, so every failure ends in an explicit exit 1.
@@ -6,8 +6,10 @@
 if {[catch {
     source gen/pair.tcl
     source gen/mirror.tcl
+    source gen/mim.tcl
     source tests/cases/pairs.tcl
     source tests/cases/mirrors.tcl
+    source tests/cases/mims.tcl
     source tests/cases/rings.tcl
     file mkdir build/mag build/cells build/gds
 } message]} {
@@ -21,6 +23,9 @@ foreach params $pairs {
 }
 foreach params $mirrors {
     lappend jobs mirror $params tests/cases/mirrors.tcl
+}
+foreach params $mims {
+    lappend jobs mim $params tests/cases/mims.tcl
 }
 foreach params $rings {
     lappend jobs ring $params tests/cases/rings.tcl

@@ -72,6 +72,22 @@ namespace eval cuarel::rules {
     # MET3
     variable met3.1 60          ;# width 0.3
     variable met3.2 60          ;# spacing 0.3
+
+    # VIA3 (drawn as Magic's via3 or mimcc, cut plus via3.4 on every side)
+    variable via3.4    12       ;# met3 around cut 0.06
+    variable via3_area 64       ;# via3.1 0.2 + 2 via3.4
+    variable met4.3    13       ;# met4 around via3 0.065
+
+    # MET4
+    variable met4.1  60         ;# width 0.3
+    variable met4.5b 80         ;# spacing beside metal4 wider than 3 um 0.4
+
+    # CAPM
+    variable capm.2a 168        ;# capm spacing 0.84
+    variable capm.2b 240        ;# spacing between separate metal3 bottom plates 1.2
+    variable capm.3  28         ;# met3 around capm 0.14
+    variable capm.4  28         ;# capm around via3 cut 0.14
+    variable capm.5  28         ;# capm to via3 cut 0.14
 }
 
 # Rule value by its kit name, e.g. [cuarel::rules::get licon.11]

@@ -68,6 +68,9 @@ def ring_kind(name):
         return "n"
     if name.startswith("mirror_n"):
         return "p"
+    # A MiM array holds no diffusion, and its bottom plate shields it from the substrate.
+    if name.startswith("mim_"):
+        return None
     raise Failure(f"cell {name}: no ring expectation for this name")
 
 
