@@ -5,7 +5,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings clean
+.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings pictures mim-value clean
 
 all: prims
 
@@ -36,6 +36,11 @@ rules: views
 prims: rules
 	signoff run signoff/prims.toml
 
+# Stands in for the mim_value row (see signoff/pending); reads the last `make prims`.
+mim-value:
+	$(PYTHON) analysis/mim_value.py build/signoff/prims/spec/mim build/gds \
+		$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech signoff/pending
+
 # TESTS
 unit: unit-tcl unit-py
 
@@ -48,13 +53,19 @@ unit-py: views
 test:
 	@bash tests/run_all.sh
 
+# Datasheet pictures, one instance of each primitive
+PICTURES := pair_cc_nlvt_w2p00_l0p50_nf4_d1 mirror_nlvt_w1p00_l0p50_nf4_b4_d1 \
+	mim_m3_w8p00_l8p00_2x8_d1 ring_p_w6p00_h2p50
+pictures: views
+	$(PYTHON) doc/render.py doc/img $(PICTURES:%=build/gds/%.gds)
+
 clean:
 	rm -rf build
 
 # Crossings beyond the corners (slow and cold, fast and hot at low supply, ss with low C,
 # ff with high C); run once outside CI before the corners count as closed.
 crossings: views
-	for bench in pair mirror; do \
+	for bench in pair mirror mim; do \
 		for corner in ss_cold ff_hot_lowvdd ss_lowc ff_highc; do \
 			signoff sim analysis/crossings_prims.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
