@@ -63,10 +63,22 @@ clean:
 	rm -rf build
 
 # Crossings beyond the corners (slow and cold, fast and hot at low supply, ss with low C,
-# ff with high C); run once outside CI before the corners count as closed.
+# ff with high C); run once outside CI before the corners count as closed. signoff sim exits
+# 1 on a missed row, so every crossing is still run and the target fails at the end. Each run
+# log is kept in build/crossings, where the stand-in for mim_value reads the MiM runs.
+CROSSINGS := ss_cold ff_hot_lowvdd ss_lowc ff_highc
 crossings: views
+	status=0; \
 	for bench in pair mirror mim; do \
-		for corner in ss_cold ff_hot_lowvdd ss_lowc ff_highc; do \
-			signoff sim analysis/crossings_prims.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		for corner in $(CROSSINGS); do \
+			signoff sim analysis/crossings_prims.toml $$bench --corner $$corner --samples 0; \
+			code=$$?; [ $$code -le 1 ] || exit $$code; [ $$code -eq 0 ] || status=1; \
+			mkdir -p build/crossings/$$bench/$$corner; \
+			cp build/signoff/prims_crossings.sim.$$bench/spec/$$bench/$$corner/run.log \
+				build/crossings/$$bench/$$corner/ || exit 1; \
 		done; \
-	done
+	done; \
+	$(PYTHON) analysis/mim_value.py build/crossings/mim build/gds \
+		$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech signoff/pending \
+		--corners=$(shell echo $(CROSSINGS) | tr ' ' ,) || status=1; \
+	exit $$status

@@ -7,8 +7,9 @@ ordinary operation (O), at limits, errors and mode changes (L) and against the b
 Every finding changed the plan, and no requirement or limit was eased. The review graded
 only O6 (minor, listed here as low). The other grades are ours. Sections in the fix column
 are those of cuarel: architecture. We update a row when the part that covers it lands. The
-status below is that of release 1, with the pair generator, the guard rings, the mirror
-array and the layout rule script built.
+status below is that of release 1, closed with the pair generator, the guard rings, the
+mirror array, the MiM array and the layout rule script built. No finding concerns the MiM
+array.
 
 A second round (Q1, Q2 and H1, at the end of the table) came from reading the plan and the
 specification without simulation. We worked the arithmetic of each case again from its own

@@ -6,17 +6,19 @@ layout and a SPICE view from the same finger pattern. The library is proven on a
 Linares-Barranco quadrature OTA-C oscillator (40 to 120 MHz) that will later tune gm-C
 filters beside it.
 
-Release 1 is under way. The differential pair generator (`gen/pair.tcl`) draws
-interdigitated and common-centroid pairs of nfet_01v8_lvt, nfet_01v8 or pfet_01v8 with
+Release 1, the primitives, is closed. The differential pair generator (`gen/pair.tcl`)
+draws interdigitated and common-centroid pairs of nfet_01v8_lvt, nfet_01v8 or pfet_01v8 with
 dummies, tied by substrate tap strips or by a guard ring. The mirror generator
 (`gen/mirror.tcl`) draws a binary-weighted current-mirror array, a diode unit and segments
 of 1, 2, 4, ... units in one ringed row with every segment centred, and an optional base
-segment on its own drain. The ring generator (`gen/ring.tcl`) draws closed ptap rings and
-ntap rings in an n-well. The layout rule script (`rules/check.py`, KLayout Python) checks on
-the GDS that every ring is closed around its devices and that every row of gates ends in the
-dummies its cell name declares. The size sweeps are in `tests/cases/pairs.tcl`,
-`tests/cases/mirrors.tcl` and `tests/cases/rings.tcl`. The MiM array follows. What is not
-built or not met yet is listed in `signoff/pending`.
+segment on its own drain. The MiM generator (`gen/mim.tcl`) draws arrays of cap_mim_m3_1
+units in two interleaved groups of equal count, with an optional ring of dummy units. The
+ring generator (`gen/ring.tcl`) draws closed ptap rings and ntap rings in an n-well. The
+layout rule script (`rules/check.py`, KLayout Python) checks on the GDS that every ring is
+closed around its devices and that every row of gates ends in the dummies its cell name
+declares. The size sweeps are in `tests/cases/pairs.tcl`, `mirrors.tcl`, `mims.tcl` and
+`rings.tcl`, and the datasheet is `doc/primitives.md`. What is not built or not met yet is
+listed in `signoff/pending`.
 
 ## Use
 
@@ -24,15 +26,19 @@ built or not met yet is listed in `signoff/pending`.
 |---|---|
 | `make` | draws every swept instance, runs the layout rule script and `signoff run signoff/prims.toml` |
 | `make rules` | runs the layout rule script on the GDS of every swept instance |
-| `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script and the whole sign-off, and ends with `N passed, N failed` |
-| `make cells` | copies freshly built SPICE views, the cell list and the pair and mirror testbenches over the committed ones |
-| `make crossings` | runs the pair and mirror benches once beyond the corners (outside CI) |
+| `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off and the mim_value stand-in, and ends with `N passed, N failed` |
+| `make cells` | copies freshly built SPICE views, the cell list and the pair, mirror and MiM testbenches over the committed ones |
+| `make mim-value` | the stand-in for the mim_value row (see `signoff/pending`), on the last sign-off run |
+| `make crossings` | runs the pair, mirror and MiM benches once beyond the corners (outside CI) |
+| `make pictures` | draws the datasheet pictures in `doc/img` from the built GDS |
 | `bash .ci/run` | what CI runs: installs the Python packages, runs `make test`, prints `signoff/pending` |
 
 Generated files carry their generator in their first line. `cells/*.spice` come from
-`cuarel::pair::spice`, `cuarel::mirror::spice` and `cuarel::ring::spice`;
-`signoff/prims.cells.toml`, `benches/pair.sp` and `benches/mirror.sp` come from
-`gen/sweep.tcl`. The sign-off's rebuilt check holds each of them equal to a fresh build.
+`cuarel::pair::spice`, `cuarel::mirror::spice`, `cuarel::mim::spice` and
+`cuarel::ring::spice`; `signoff/prims.cells.toml` and the testbenches `benches/pair.sp`,
+`benches/mirror.sp` and `benches/mim.sp` come from `gen/sweep.tcl`. The sign-off's rebuilt
+check holds each of them equal to a fresh build. The pictures in `doc/img` come from
+`doc/render.py` and name it in a PNG text chunk.
 
 ## Tools
 
