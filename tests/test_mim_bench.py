@@ -1,9 +1,9 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mim.sp"
@@ -52,14 +52,7 @@ def stand_in(cells, caps):
 
 
 def run_bench(tmp_path, standin):
-    shutil.copy(ROOT / ".spiceinit", tmp_path / ".spiceinit")
-    setup = "\n.param vdd=1.4\n"
-    if standin is not None:
-        (tmp_path / "standin.sp").write_text(standin)
-        setup += ".include standin.sp\n"
-    deck = BENCH.read_text().replace("\n.control", setup + ".control", 1)
-    (tmp_path / "deck.sp").write_text(deck)
-    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return run_deck(BENCH, tmp_path, standin)
 
 
 def blocks(stdout):

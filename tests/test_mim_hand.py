@@ -1,6 +1,6 @@
-# The MiM bench against the kit's own figures for cap_mim_m3_1 (2.00 fF/um2 of area and
-# 0.19 fF/um of perimeter, from the device defaults in sky130A.tcl), worked out by hand for
-# the array of eight 8 x 8 um units a group.
+# The MiM bench against a hand calculation for the array of eight 8 x 8 um units a group,
+# from the kit's own figures for cap_mim_m3_1 (2.00 fF/um2 of area and 0.19 fF/um of
+# perimeter, in the device defaults of sky130A.tcl).
 import re
 import subprocess
 from pathlib import Path
