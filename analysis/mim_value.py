@@ -13,14 +13,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rules.check import Failure, read_top  # noqa: E402
+
 METAL4 = (71, 20)
 CAPM = (89, 44)
 LABELS = [(71, 5), (71, 16)]
 OVERLAP = re.compile(r"^\s*defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+(\S+)\s*$")
-
-
-class Failure(Exception):
-    pass
 
 
 # aF/um2 of metal4 over metal3 in the extraction style that signoff uses (the plain one, "()").
@@ -83,16 +82,10 @@ def read_runs(folder, corners):
 
 # Area of capm under the metal4 that carries the label net, in um2.
 def plate_area(gds, net):
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError:
-        raise Failure(f"cannot read {gds}")
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise Failure(f"{gds}: {len(tops)} top cells")
-    top = tops[0]
-    top.flatten(True)
+        layout, top = read_top(gds)
+    except Failure as error:
+        raise Failure(f"{gds}: {error}")
     metal = db.Region(top.begin_shapes_rec(layout.layer(*METAL4))).merged()
     capm = db.Region(top.begin_shapes_rec(layout.layer(*CAPM)))
     points = []
