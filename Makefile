@@ -5,7 +5,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings pictures mim-value clean
+.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings pictures mim-value study clean
 
 all: prims
 
@@ -40,6 +40,15 @@ prims: rules
 mim-value:
 	$(PYTHON) analysis/mim_value.py build/signoff/prims/spec/mim build/gds \
 		$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech signoff/pending
+
+# SIZING STUDY OF RELEASE 2 (doc/sizing.md): schematic benches at tt, ss and ff, then
+# equation (4) on their figures, checked against the transient of the same schematic
+STUDY := build/study
+study:
+	signoff sim analysis/sizing.toml ota_ac headroom osc large --samples 0 --schematic --out $(STUDY)/nominal
+	signoff sim analysis/sizing.toml ota_ac --samples 0 --schematic -D ota1=sizing_ota1_halfw --out $(STUDY)/halfw
+	status=0; $(PYTHON) -m analysis.sizing $(STUDY) > $(STUDY)/report.md || status=$$?; \
+		cat $(STUDY)/report.md; exit $$status
 
 # TESTS
 unit: unit-tcl unit-py
