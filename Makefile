@@ -5,7 +5,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings pictures mim-value study clean
+.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study clean
 
 all: prims
 
@@ -90,4 +90,15 @@ crossings: views
 	$(PYTHON) analysis/mim_value.py build/crossings/mim build/gds \
 		$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech signoff/pending \
 		--corners=$(shell echo $(CROSSINGS) | tr ' ' ,) || status=1; \
+	exit $$status
+
+# The sizing study's benches beyond the corners, once outside CI; a missed study row is kept
+# in the log and fails the target at the end.
+crossings-study:
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim analysis/crossings_sizing.toml ota_ac headroom osc --samples 0 --schematic \
+			--corner $$corner --out build/crossings_study/$$corner; \
+		code=$$?; [ $$code -le 1 ] || exit $$code; [ $$code -eq 0 ] || status=1; \
+	done; \
 	exit $$status

@@ -43,7 +43,7 @@ def check(params):
         if name.startswith("w"):
             if not value > 0:
                 raise InputError(f"{name} must be positive or inf (got {value})")
-        elif name.startswith("c") or name.startswith("gm"):
+        elif name in ("c1", "c2", "gm1", "gm2"):
             if not (value > 0 and math.isfinite(value)):
                 raise InputError(f"{name} must be positive and finite (got {value})")
         elif not (value >= 0 and math.isfinite(value)):
@@ -153,6 +153,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        if args.expect_mhz is not None and not args.expect_mhz > 0:
+            raise InputError(f"--expect-mhz must be positive (got {args.expect_mhz:g})")
+        if not args.tolerance_pct >= 0:
+            raise InputError(f"--tolerance-pct must be zero or positive (got {args.tolerance_pct:g})")
         params = dict(PAPER_EXAMPLE) if args.paper_example else read_values(args.values)
         result = solve(params)
     except InputError as error:

@@ -73,6 +73,8 @@ def eq4_inputs(values, end, where="ota_ac"):
     gm4 = get("ota4_gm_us") * 1e-6
     g4 = get("ota4_g_us") * 1e-6
     w4 = get("ota4_w_mhz") * 1e6 * two_pi
+    if not w4 > 0:
+        raise InputError(f"{where}: ota4_w_mhz_{end} must be positive (got {w4 / two_pi / 1e6:g})")
     return {
         "gm1": get("net_gm1_us") * 1e-6,
         "gm2": get("net_gm2_us") * 1e-6,
@@ -128,8 +130,8 @@ def aims(rows):
          fastest["f0_mhz"] >= F_HIGH_MHZ, fastest),
         (f"b/W0 >= {lowest:g} at the worst point: least {damped['b_over_w0']:.3f}",
          damped["b_over_w0"] >= lowest, damped),
-        (f"b/W0 <= {highest:g} at the worst point: least {damped['b_over_w0']:.3f}, "
-         f"greatest {lively['b_over_w0']:.3f}",
+        (f"b/W0 <= {highest:g} at the worst point: least {damped['b_over_w0']:.3f} "
+         f"(greatest {lively['b_over_w0']:.3f} at {lively['corner']} {lively['end']}, no aim)",
          damped["b_over_w0"] <= highest, damped),
         (f"phi <= {PHI_TT_DEG:g} deg at tt at both ends: greatest {skewed['phi_deg']:.2f} deg",
          skewed["phi_deg"] <= PHI_TT_DEG, skewed),
@@ -164,6 +166,10 @@ def compare(rows, osc):
     return result
 
 
+def gain(gm, g):
+    return f"{gm / g:.1f}" if g > 0 else "inf"
+
+
 def table(head, lines):
     text = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     text += ["| " + " | ".join(line) + " |" for line in lines]
@@ -183,7 +189,7 @@ def report(rows, checks, ota_ac, headroom, large, halfw):
                 def get(name):
                     return need(values, f"{ota}_{name}_{end}", f"ota_ac {corner}")
                 gm, g = get("gm_us"), get("g_us")
-                lines.append([corner, end, ota.upper(), f"{gm:.1f}", f"{g:.2f}", f"{gm / g:.1f}",
+                lines.append([corner, end, ota.upper(), f"{gm:.1f}", f"{g:.2f}", gain(gm, g),
                               f"{get('w_mhz'):.0f}", f"{get('cin_ff'):.1f}", f"{get('cout_ff'):.1f}",
                               f"{get('vos_mv'):.1f}", f"{get('idd_ua'):.1f}"])
     parts.append(table(head, lines))
@@ -196,7 +202,7 @@ def report(rows, checks, ota_ac, headroom, large, halfw):
         p = row["params"]
         lines.append([row["corner"], row["end"], f"{p['gm1'] * 1e6:.0f}", f"{p['gm2'] * 1e6:.0f}",
                       f"{p['gm4'] / p['gm1']:.3f}", f"{p['w1'] / 2 / math.pi / 1e6:.0f}",
-                      f"{p['w2'] / 2 / math.pi / 1e6:.0f}", f"{p['gm2'] / p['g2']:.1f}",
+                      f"{p['w2'] / 2 / math.pi / 1e6:.0f}", gain(p["gm2"], p["g2"]),
                       f"{p['c1'] * 1e15:.0f}", f"{p['c2'] * 1e15:.0f}", f"{row['f0_mhz']:.1f}",
                       f"{row['b_over_w0']:.3f}", f"{row['phi_deg']:.2f}"])
     parts.append(table(head, lines))

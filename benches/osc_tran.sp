@@ -60,6 +60,7 @@ let loss = 0
 let sigma2 = 0
 let resistance = 0
 let cycles = 8
+let alive = 0
 
 foreach end lo hi
   let current = ictrl[point]
@@ -72,7 +73,8 @@ foreach end lo hi
   let level1 = v(n1)
   alter Vloss dc = $&level1
 
-  * THREE LINEAR RUNS: no loss, a trial loss, and the loss that cancels the growth
+  * THREE LINEAR RUNS: no loss, a trial loss, and the loss that cancels the growth.
+  * A run whose crossings are missing prints nothing, and the end's later runs are skipped.
   foreach run 1 2 3
     if $run = 1
       set name = grow
@@ -88,9 +90,20 @@ foreach end lo hi
     tran $&step $&stop 0 $&step
     let level1 = v(n1)[0]
     let level2 = v(n2)[0]
+    let t0 = -1
+    let t1 = -1
+    let tq = -1
     meas tran t0 when v(n1)=$&level1 rise=4
     meas tran t1 when v(n1)=$&level1 rise=12
     meas tran tq when v(n2)=$&level2 rise=1 td=$&t0
+    let alive = 0
+    if t0 > 0 & t1 > t0 & tq > t0
+      let alive = 1
+    end
+    if alive = 0
+      echo "osc: no oscillation in run $name at $end"
+      break
+    end
     let freq = cycles/(t1 - t0)
     let lag = (tq - t0)*freq*360 - 90
     let first = t0 + 1/freq
@@ -119,27 +132,30 @@ foreach end lo hi
     alter Rloss resistance = $&resistance
   end
 
-  * CLIPPED: no loss, 90 cycles, the last ten measured about their own mean
+  * CLIPPED: no loss, 90 expected periods; frequency and amplitude of five cycles about their
+  * own mean in the last 20 expected periods, which hold them down to half the expected frequency
   alter Rloss resistance = 1e12
   alter Vkick dc = 0.12u
   let stop = 90*period[point]
   tran $&step $&stop 0 $&step
-  let t1 = stop - 10*period[point]
+  let t1 = stop - 20*period[point]
   meas tran level1 avg v(n1) from=$&t1 to=$&stop
-  meas tran level2 avg v(n2) from=$&t1 to=$&stop
+  let t0 = -1
+  let tn = -1
   meas tran t0 when v(n1)=$&level1 rise=1 td=$&t1
   meas tran tn when v(n1)=$&level1 rise=6 td=$&t1
-  meas tran tq when v(n2)=$&level2 rise=1 td=$&t0
-  let r = 5/(tn - t0)/1e6
-  echo "clip_f_mhz_$end = $&r"
-  let r = (tq - t0)/(tn - t0)*5*360 - 90
-  echo "clip_phi_deg_$end = $&r"
-  meas tran a0 pp v(n1) from=$&t1 to=$&stop
-  meas tran a1 pp v(n2) from=$&t1 to=$&stop
-  let r = a0*1e3
-  echo "clip_amp1_mvpp_$end = $&r"
-  let r = a1*1e3
-  echo "clip_amp2_mvpp_$end = $&r"
+  if t0 > 0 & tn > t0
+    let r = 5/(tn - t0)/1e6
+    echo "clip_f_mhz_$end = $&r"
+    meas tran a0 pp v(n1) from=$&t1 to=$&stop
+    meas tran a1 pp v(n2) from=$&t1 to=$&stop
+    let r = a0*1e3
+    echo "clip_amp1_mvpp_$end = $&r"
+    let r = a1*1e3
+    echo "clip_amp2_mvpp_$end = $&r"
+  else
+    echo "osc: no five clipped cycles at $end"
+  end
   let point = point + 1
 end
 .endc
