@@ -24,6 +24,7 @@ step pytest make --no-print-directory unit-py
 step rules make --no-print-directory rules
 step signoff-prims signoff run signoff/prims.toml
 step mim-value make --no-print-directory mim-value PYTHON="${PYTHON:-python3}"
+step study make --no-print-directory study PYTHON="${PYTHON:-python3}"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -1,0 +1,222 @@
+import importlib
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from decks import run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "ota_ac.sp"
+CORNER = {"vcm": 0.81, "ictrl_min": 24e-6, "ictrl_max": 190e-6, "f_min": 40e6, "f_max": 120e6,
+          "cload": 20e-15, "amplitude": 0.4}
+ENDS = {"lo": "f_min", "hi": "f_max"}            # probe frequency of each end
+DIODE_OHMS = 1e3
+POLE_OHMS = 1e3
+MIM = (960e-15, 1130e-15)           # TA, TB
+
+# Every term differs between the three OTAs, and gm, G and Idd differ between the ends.
+# Equation (4) on these gives b/W0 = 0.073 at ICTRL_min and 0.42 at ICTRL_max.
+OTAS = {
+    "sizing_ota1": {"gm": (210e-6, 1300e-6), "g": (0.6e-6, 13e-6), "tau": 0.30e-9,
+                    "cinp": 31e-15, "cinn": 37e-15, "cout": 61e-15, "offset": 0.9e-6,
+                    "idd": (25e-6, 195e-6)},
+    "sizing_ota2": {"gm": (190e-6, 1150e-6), "g": (0.45e-6, 11e-6), "tau": 0.25e-9,
+                    "cinp": 43e-15, "cinn": 29e-15, "cout": 53e-15, "offset": -1.3e-6,
+                    "idd": (27e-6, 205e-6)},
+    "sizing_ota4": {"gm": (2.0e-6, 80e-6), "g": (0.52e-6, 25e-6), "tau": 0.40e-9,
+                    "cinp": 23e-15, "cinn": 19e-15, "cout": 47e-15, "offset": 0.05e-6,
+                    "idd": (3.1e-6, 21e-6)},
+}
+
+
+# STAND-IN CELLS
+
+def by_bias(pair):
+    # Affine in v(NB), so the term is pair[0] at ICTRL_min and pair[1] at ICTRL_max.
+    low, high = pair
+    v_low = CORNER["ictrl_min"] * DIODE_OHMS
+    v_high = CORNER["ictrl_max"] * DIODE_OHMS
+    slope = (high - low) / (v_high - v_low)
+    return f"({low:.12g}+{slope:.12g}*(v(NB)-{v_low:.12g}))"
+
+
+def ota(name, terms, offset_sign):
+    return [f".subckt {name} INP INN OUT NB VDD VSS",
+            f"BX VSS X i={by_bias(terms['gm'])}*v(INP,INN)",
+            f"RX X VSS {POLE_OHMS:g}",
+            f"CX X VSS {terms['tau'] / POLE_OHMS:.12g}",
+            f"GX VSS OUT X VSS {1 / POLE_OHMS:g}",
+            f"BG OUT VSS i={by_bias(terms['g'])}*(v(OUT)-{CORNER['vcm']:g})",
+            f"IOS VSS OUT {offset_sign * terms['offset']:.12g}",
+            f"COUT OUT VSS {terms['cout']:.12g}",
+            f"CINP INP VSS {terms['cinp']:.12g}",
+            f"CINN INN VSS {terms['cinn']:.12g}",
+            f"BDD VDD VSS i={by_bias(terms['idd'])}",
+            ".ends"]
+
+
+def stand_in(offset_sign=1, otas=OTAS):
+    lines = [".param " + " ".join(f"{name}={value:g}" for name, value in CORNER.items()),
+             ".subckt sky130_fd_pr__nfet_01v8_lvt d g s b W=1 L=1 nf=1",
+             f"RDS d s {DIODE_OHMS:g}",
+             ".ends",
+             ".subckt mim_m3_w8p00_l8p00_2x8_d1 TA TB BOT",
+             f"CA TA BOT {MIM[0]:.12g}",
+             f"CB TB BOT {MIM[1]:.12g}",
+             ".ends"]
+    for name, terms in otas.items():
+        lines += ota(name, terms, offset_sign)
+    return "\n".join(lines) + "\n"
+
+
+def figures(stdout):
+    found = re.findall(r"^(\w+) = (\S+)$", stdout, re.M)
+    names = [name for name, value in found]
+    assert len(names) == len(set(names)), "a figure printed twice"
+    return {name: float(value) for name, value in found}
+
+
+# CLOSED FORM
+
+# The bench reads w from the imaginary part of gm/(1 + j w tau) at the probe, which is
+# gm w/W with W = (1 + (w tau)^2)/tau.
+def stand_in_terms(end):
+    index = list(ENDS).index(end)
+    omega = 2 * math.pi * CORNER[ENDS[end]]
+    one, two, four = (OTAS[f"sizing_ota{number}"] for number in (1, 2, 4))
+    cload = CORNER["cload"]
+    return {
+        "gm1": one["gm"][index], "gm2": two["gm"][index], "gm4": four["gm"][index],
+        "g1": one["g"][index], "g2": two["g"][index], "g4": four["g"][index],
+        "c1": MIM[0] + cload + one["cout"] + four["cout"] + four["cinn"] + two["cinp"],
+        "c2": MIM[1] + cload + two["cout"] + one["cinn"],
+        "w1": (1 + (omega * one["tau"]) ** 2) / one["tau"],
+        "w2": (1 + (omega * two["tau"]) ** 2) / two["tau"],
+        "w4": (1 + (omega * four["tau"]) ** 2) / four["tau"],
+    }
+
+
+def expected(offset_sign):
+    result = {}
+    for end in ENDS:
+        index = list(ENDS).index(end)
+        terms = stand_in_terms(end)
+        offsets = {number: offset_sign * OTAS[f"sizing_ota{number}"]["offset"] for number in (1, 2, 4)}
+        loss1 = terms["g1"] + terms["g4"] + terms["gm4"]
+
+        # free network operating point, about VCM
+        matrix = np.array([[loss1, terms["gm1"]], [-terms["gm2"], terms["g2"]]])
+        shift = np.linalg.solve(matrix, [offsets[1] + offsets[4], offsets[2]])
+
+        values = {
+            "net_gm1_us": terms["gm1"] * 1e6,
+            "net_gm2_us": terms["gm2"] * 1e6,
+            "net_w1_mhz": terms["w1"] / (2 * math.pi) / 1e6,
+            "net_w2_mhz": terms["w2"] / (2 * math.pi) / 1e6,
+            "net_loss1_us": loss1 * 1e6,
+            "net_c1eff_ff": (terms["c1"] - terms["gm4"] / terms["w4"]) * 1e15,
+            "net_g2_us": terms["g2"] * 1e6,
+            "net_c2_ff": terms["c2"] * 1e15,
+            "probe_mhz": CORNER[ENDS[end]] / 1e6,
+            "node1_v": CORNER["vcm"] + shift[0],
+            "node2_v": CORNER["vcm"] + shift[1],
+        }
+
+        # OTA1 and OTA4 swing at INN and OTA2 at INP. Vos is the swing that nulls the output.
+        for number, pin, sense in [(1, "cinn", -1), (2, "cinp", 1), (4, "cinn", -1)]:
+            cell = OTAS[f"sizing_ota{number}"]
+            gm = terms[f"gm{number}"]
+            values[f"ota{number}_gm_us"] = gm * 1e6
+            values[f"ota{number}_w_mhz"] = terms[f"w{number}"] / (2 * math.pi) / 1e6
+            values[f"ota{number}_vos_mv"] = -sense * offsets[number] / gm * 1e3
+            values[f"ota{number}_g_us"] = terms[f"g{number}"] * 1e6
+            values[f"ota{number}_cout_ff"] = cell["cout"] * 1e15
+            values[f"ota{number}_cin_ff"] = cell[pin] * 1e15
+            values[f"ota{number}_idd_ua"] = cell["idd"][index] * 1e6
+        result.update({f"{name}_{end}": value for name, value in values.items()})
+    return result
+
+
+# BENCH AGAINST THE CLOSED FORM
+
+@pytest.mark.parametrize("offset_sign", [1, -1], ids=["offsets", "offsets_reversed"])
+def test_bench_reads_every_figure(tmp_path, offset_sign):
+    run = run_deck(BENCH, tmp_path, stand_in(offset_sign))
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    target = expected(offset_sign)
+    assert sorted(printed) == sorted(target)
+    for name, value in target.items():
+        assert printed[name] == pytest.approx(value, rel=2e-5, abs=1e-9), name
+
+
+def test_terms_are_distinct_enough_to_show_a_swap():
+    target = expected(1)
+    for end in ENDS:
+        for figure in ("gm_us", "w_mhz", "vos_mv", "g_us", "cout_ff", "cin_ff", "idd_ua"):
+            values = [target[f"ota{number}_{figure}_{end}"] for number in (1, 2, 4)]
+            spread = min(abs(a - b) for a, b in [values[:2], values[1:], values[::2]])
+            assert spread > 1e-3 * max(abs(value) for value in values), (figure, end)
+        assert target[f"net_c1eff_ff_{end}"] < 0.95 * target[f"net_c2_ff_{end}"]
+
+
+# FAILURES ON MISSING INPUT
+
+def no_figures(stdout):
+    return re.search(r"^(net|ota\d)_\w+ = ", stdout, re.M) is None
+
+
+def test_missing_cell_fails(tmp_path):
+    otas = {name: terms for name, terms in OTAS.items() if name != "sizing_ota4"}
+    run = run_deck(BENCH, tmp_path, stand_in(otas=otas))
+    assert run.returncode != 0
+    assert "unknown subckt" in run.stderr
+    assert no_figures(run.stdout)
+
+
+def test_truncated_stand_in_fails(tmp_path):
+    text = stand_in()
+    middle = text.index(".subckt sizing_ota2 ")
+    run = run_deck(BENCH, tmp_path, text[:text.index("\nCOUT ", middle)])
+    assert run.returncode != 0
+    assert "Mismatch of .subckt ... .ends" in run.stderr
+    assert no_figures(run.stdout)
+
+
+# THE STUDY ON THE BENCH'S FIGURES
+
+@pytest.fixture
+def sizing(monkeypatch):
+    monkeypatch.syspath_prepend(str(ROOT))
+    return importlib.import_module("analysis.sizing")
+
+
+@pytest.fixture(scope="module")
+def printed(tmp_path_factory):
+    run = run_deck(BENCH, tmp_path_factory.mktemp("ota_ac"), stand_in())
+    assert run.returncode == 0, run.stderr
+    return figures(run.stdout)
+
+
+def test_study_reads_the_stand_in_terms(printed, sizing):
+    for end in ENDS:
+        terms = sizing.eq4_inputs(printed, end)
+        target = stand_in_terms(end)
+        assert sorted(terms) == sorted(target)
+        for name, value in target.items():
+            assert terms[name] == pytest.approx(value, rel=1e-4), (name, end)
+
+    rows = sizing.predict({corner: printed for corner in sizing.CORNERS})
+    damping = {row["end"]: row["b_over_w0"] for row in rows}
+    assert 0.05 <= damping["lo"] <= 0.10
+    assert damping["hi"] > 0.3
+
+
+# The ceiling holds the worst point only: 0.073 at ICTRL_min meets it although ICTRL_max reads 0.42.
+def test_upper_damping_aim_holds_at_the_worst_point(printed, sizing):
+    rows = sizing.predict({corner: printed for corner in sizing.CORNERS})
+    upper = [(met, row["end"]) for text, met, row in sizing.aims(rows) if text.startswith("b/W0 <=")]
+    assert upper == [(True, "lo")]
