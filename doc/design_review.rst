@@ -8,15 +8,18 @@ Every finding changed the plan, and no requirement or limit was eased. The revie
 only O6 (minor, listed here as low). The other grades are ours. Sections in the fix column
 are those of cuarel: architecture. We update a row when the part that covers it lands. The
 status below is that of release 1, closed with the pair generator, the guard rings, the
-mirror array, the MiM array and the layout rule script built. No finding concerns the MiM
-array.
+mirror array, the MiM array and the layout rule script built, and of the sizing study of
+release 2 (equation (4), the OTA benches and the headroom study on schematics, doc/sizing.md).
+No finding concerns the MiM array.
 
 A second round (Q1, Q2 and H1, at the end of the table) came from reading the plan and the
 specification without simulation. We worked the arithmetic of each case again from its own
 numbers and each holds (exp(-0.005 x 62.8) = 0.73 for Q1, 0.113 - 0.050 and 0.113 - 0.041
 rad for Q2, 1.15 - 0.55 = 0.60 V against 1.40 - 0.95 = 0.45 V for H1). Each case concerns a
-part of release 2 that is not built yet, so each is a rule in the plan and a row on the
-locked pending list until its bench or study lands.
+part of release 2, so each is a rule in the plan and a row on the locked pending list until
+its bench or study lands. The headroom study has landed and covers H1, and the sizing
+simulations reproduce H1 and the trend of Q2 on the sized schematics. Q1 and Q2 stay open
+until the quad and tuning benches exist.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +38,11 @@ locked pending list until its bench or study lands.
      - cuarel: architecture, sections 4.1 and 4.3. OTA4 is its own cell with its own tail
        segment, and gm4 = k gm1 with k of a few percent. The equation (4) analysis prints
        b/W0 and phi. The sizing aims at b/W0 of 0.05 to 0.1 and phi of at most 3 degrees.
-     - open, covered when the eq4 analysis tests, the tuning bench (dead_points = 0) and the
-       quad bench land
+     - open. The sizing (doc/sizing.md, ``make study``) gives OTA4 its own schematic cell
+       with one tail unit against OTA1's 64, k = 0.016 to 0.021, and prints b/W0 of 0.056 at
+       the worst point and phi of 2.49 to 2.84 degrees at tt; ``tests/test_eq4.py`` checks
+       equation (4). The layout cells, the tuning bench (dead_points = 0) and the quad bench
+       are still to come.
    * - O2
      - In the pattern D A B B A D, device A owns both outer drain strips beside the dummies
        and device B owns one centre strip. Their drain junction and overlap capacitances
@@ -88,7 +94,12 @@ locked pending list until its bench or study lands.
      - cuarel: architecture, section 4.2. The headroom budget includes the swing. The OTA
        operating-point study prints both margins at ss and ff and at both ends of the
        ICTRL range before any OTA layout.
-     - open, covered when the OTA operating-point study and the tuning bench at ss land
+     - open. The headroom study (``benches/ota_headroom.sp`` in ``make study``) sweeps every
+       swinging input by 400 mVpp and prints vds - vdsat of every device: all margins close at
+       tt, ss and ff at both range ends, the least 16 mV at ss at ICTRL_max, with a pfet_01v8
+       mirror of L = 0.2 um at about 2 uA/um. Cold ss breaks it at 400 mVpp (listed as
+       ``miss:headroom:ss_cold_top``). The tuning bench at ss on the extraction is still to
+       come.
    * - L2
      - A symmetric park never starts the oscillator. An amplitude of 0 then meets a 10%
        settling test at once and settle_us = 0 passes. A short run also measures against an
@@ -108,8 +119,10 @@ locked pending list until its bench or study lands.
        prints numbers and is counted in dead_points. Equation (4) predicts the faulted
        f_high at ss. A fault that the margin hides is listed as a miss and the margin is
        kept.
-     - open, covered when the OTA1-W-halved fault lands (expected to fail
-       spec:tuning_high)
+     - open, covered when the OTA1-W-halved fault lands. Equation (4) predicts f_high =
+       139.3 MHz at ss with OTA1's pair width halved, against 156.3 MHz nominal, at small signal
+       (``make study``, doc/sizing.md), so the margin may hide the fault from
+       spec:tuning_high; that is decided on the extracted oscillator.
    * - L4
      - In release 3, B = 0000 leaves no tail current (a dead point). The MSB step passes
        through 0000 or 1111, and B = 0001 puts the lowest setting far below 40 MHz, where
@@ -194,8 +207,10 @@ locked pending list until its bench or study lands.
        The tuning bench prints phase_err_deg at every point of every corner, and quad runs
        every sample at both ends of the range in one ngspice run.
      - not built yet: rules of the tuning and quad benches, open on the pending list as
-       build:r2:quad_over_range. The equation (4) sizing will print phi at every point of
-       the range.
+       build:r2:quad_over_range. The sizing prints phi at both range ends of every corner and
+       confirms the case: phi is largest at ICTRL_min (2.84 against 2.49 degrees at tt, 3.48
+       against 2.91 at ff), and the transient of the schematic oscillator agrees within 0.15
+       degrees (``make study``, doc/sizing.md).
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail
        margin raised VCM by half the amplitude. At 400 mVpp, VSG_p = 0.95 V, VGS_n = 0.65 V
@@ -207,5 +222,9 @@ locked pending list until its bench or study lands.
        peak (VDD - VSG_p at full tail current >= VCM + amplitude/2 - Vth_n), the tail margin
        uses VGS_n at full tail current, and an output pfet margin is added. A DC sweep of
        each OTA's swinging input over VCM +- amplitude/2 shows all of them.
-     - not built yet: the OTA operating-point study, open on the pending list as
-       build:r2:headroom_at_peak.
+     - covered by ``benches/ota_headroom.sp`` in ``make study`` (a CI step): the three
+       margins with the actual node voltage at the peak, and the DC sweep of each OTA's
+       swinging input, at tt, ss and ff and both range ends. The bench also prints the case
+       itself: at ss and ICTRL_max the old form approves the pair by 274 mV, while the sweep at
+       the VCM that the old tail margin forces (0.980 V) puts it 124 mV into triode.
+       ``tests/test_headroom_bench.py`` checks one point against a separate operating-point run.

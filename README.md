@@ -20,16 +20,25 @@ declares. The size sweeps are in `tests/cases/pairs.tcl`, `mirrors.tcl`, `mims.t
 `rings.tcl`, and the datasheet is `doc/primitives.md`. What is not built or not met yet is
 listed in `signoff/pending`.
 
+Release 2 starts with the sizing of the oscillator's OTAs, on hand-written schematics in
+`analysis/cells`. `analysis/eq4.py` codes CMOS OTA-C High-Frequency Sinusoidal Oscillators,
+Section IV, equation (4), with the damping b and the quadrature error phi, and
+`analysis/sizing.py` feeds it from the OTA benches and checks it against a transient of the
+schematic oscillator. The study, its headroom answer at 1.4 V and its figures are in
+`doc/sizing.md`.
+
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | draws every swept instance, runs the layout rule script and `signoff run signoff/prims.toml` |
 | `make rules` | runs the layout rule script on the GDS of every swept instance |
-| `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off and the mim_value stand-in, and ends with `N passed, N failed` |
+| `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off, the mim_value stand-in and the sizing study, and ends with `N passed, N failed` |
 | `make cells` | copies freshly built SPICE views, the cell list and the pair, mirror and MiM testbenches over the committed ones |
 | `make mim-value` | the stand-in for the mim_value row (see `signoff/pending`), on the last sign-off run |
+| `make study` | runs the sizing study's benches at tt, ss and ff and `analysis/sizing.py` on them |
 | `make crossings` | runs the pair, mirror and MiM benches once beyond the corners (outside CI) |
+| `make crossings-study` | runs the sizing study's benches once beyond the corners (outside CI) |
 | `make pictures` | draws the datasheet pictures in `doc/img` from the built GDS |
 | `bash .ci/run` | what CI runs: installs the Python packages, runs `make test`, prints `signoff/pending` |
 
@@ -48,10 +57,9 @@ whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failed is listed in `signoff/pending`.
 
 Python is used for hand analysis, the layout rule script and tests, with the standard
-library and KLayout's `klayout.db` module so far. `.ci/run` installs pytest and klayout
-0.30.12 from PyPI into `build/venv`. numpy and scipy will be installed the same way once an
-analysis script imports them. Every package the project uses is
-served by the machine's registries, so none was replaced.
+library, numpy and KLayout's `klayout.db` module. `.ci/run` installs pytest, klayout 0.30.12
+and numpy 2.4.6 from PyPI into `build/venv`. Every package the project uses is served by the
+machine's registries, so none was replaced.
 
 `.spiceinit` sets `ngbehavior=hsa`, which the kit's combined models need, and runs ngspice
 on one thread.
