@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from decks import run_deck
+from decks import figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_headroom.sp"
@@ -30,13 +30,6 @@ def tt_corner():
 CORNER = tt_corner()
 PARAMS = CORNER["params"]
 SWING = PARAMS["amplitude"] / 2
-
-
-def figures(stdout):
-    found = re.findall(r"^(\w+) = (\S+)$", stdout, re.M)
-    names = [name for name, value in found]
-    assert len(names) == len(set(names)), "a figure printed twice"
-    return {name: float(value) for name, value in found}
 
 
 # BENCH ON THE KIT MODELS

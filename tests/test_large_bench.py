@@ -4,14 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import run_deck
+from decks import STUDY_CORNER, by_bias, figures, run_deck, study_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_large.sp"
-CORNER = {"vcm": 0.81, "ictrl_min": 24e-6, "ictrl_max": 190e-6, "f_min": 40e6, "f_max": 120e6,
-          "cload": 20e-15, "amplitude": 0.4}
+CORNER = STUDY_CORNER
 ENDS = ("lo", "hi")
-DIODE_OHMS = 1e3
 REFERENCE_PEAK = 0.001
 PEAKS = {150: 0.075, 200: 0.1, 300: 0.15, 400: 0.2}         # mVpp label, peak volts
 
@@ -26,25 +24,12 @@ POLE_OHMS = 1e3
 
 # STAND-IN CELLS
 
-def by_bias(pair):
-    # Affine in v(NB), so the term is pair[0] at ICTRL_min and pair[1] at ICTRL_max.
-    low, high = pair
-    v_low = CORNER["ictrl_min"] * DIODE_OHMS
-    v_high = CORNER["ictrl_max"] * DIODE_OHMS
-    slope = (high - low) / (v_high - v_low)
-    return f"({low:.12g}+{slope:.12g}*(v(NB)-{v_low:.12g}))"
-
-
 def stand_in(shape):
     gm, imax, square = by_bias(GM), by_bias(IMAX), by_bias(SQUARE)
     current = {"tanh": f"{imax}*tanh({gm}*v(INP,INN)/{imax})",
                "linear": f"{gm}*v(INP,INN)",
                "square": f"{imax}*tanh({gm}*v(INP,INN)/{imax})+{square}*v(INP,INN)*v(INP,INN)"}
-    lines = [".param " + " ".join(f"{name}={value:g}" for name, value in CORNER.items()),
-             ".subckt sky130_fd_pr__nfet_01v8_lvt d g s b W=1 L=1 nf=1",
-             f"RDS d s {DIODE_OHMS:g}",
-             ".ends",
-             ".subckt sizing_ota2 INP INN OUT NB VDD VSS"]
+    lines = study_cells() + [".subckt sizing_ota2 INP INN OUT NB VDD VSS"]
     if shape == "pole":
         lines += [f"BX VSS X i={current['tanh']}",
                   f"RX X VSS {POLE_OHMS:g}",
@@ -54,13 +39,6 @@ def stand_in(shape):
         lines.append(f"BO VSS OUT i={current[shape]}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
-
-
-def figures(stdout):
-    found = re.findall(r"^(\w+) = (\S+)$", stdout, re.M)
-    names = [name for name, value in found]
-    assert len(names) == len(set(names)), "a figure printed twice"
-    return {name: float(value) for name, value in found}
 
 
 # HARMONICS BY NUMPY

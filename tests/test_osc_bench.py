@@ -6,14 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import run_deck
+from decks import STUDY_CORNER, by_bias, figures, run_deck, study_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "osc_tran.sp"
-CORNER = {"vcm": 0.81, "ictrl_min": 24e-6, "ictrl_max": 190e-6, "f_min": 40e6, "f_max": 120e6,
-          "cload": 20e-15, "amplitude": 0.4}
+CORNER = STUDY_CORNER
 ENDS = ("lo", "hi")
-DIODE_OHMS = 1e3
 POLE_OHMS = 1e3
 POLE_FARADS = 1e-12
 MIM = (1000e-15, 1080e-15)          # TA, TB
@@ -46,15 +44,6 @@ eq4 = load_eq4()
 
 # STAND-IN CELLS
 
-def by_bias(pair):
-    # Affine in v(NB), so the term is pair[0] at ICTRL_min and pair[1] at ICTRL_max.
-    low, high = pair
-    v_low = CORNER["ictrl_min"] * DIODE_OHMS
-    v_high = CORNER["ictrl_max"] * DIODE_OHMS
-    slope = (high - low) / (v_high - v_low)
-    return f"({low:.12g}+{slope:.12g}*(v(NB)-{v_low:.12g}))"
-
-
 # The tanh sits ahead of the pole node X, whose voltage is the output current times POLE_OHMS.
 def ota(name, terms, sense):
     rate = by_bias(tuple(2 * math.pi * value for value in terms["pole_hz"]))
@@ -73,24 +62,10 @@ def ota(name, terms, sense):
 
 
 def stand_in(ota2_sense="INP,INN"):
-    lines = [".param " + " ".join(f"{name}={value:g}" for name, value in CORNER.items()),
-             ".subckt sky130_fd_pr__nfet_01v8_lvt d g s b W=1 L=1 nf=1",
-             f"RDS d s {DIODE_OHMS:g}",
-             ".ends",
-             ".subckt mim_m3_w8p00_l8p00_2x8_d1 TA TB BOT",
-             f"CA TA BOT {MIM[0]:.12g}",
-             f"CB TB BOT {MIM[1]:.12g}",
-             ".ends"]
+    lines = study_cells(MIM)
     for name, terms in OTAS.items():
         lines += ota(name, terms, ota2_sense if name == "sizing_ota2" else "INP,INN")
     return "\n".join(lines) + "\n"
-
-
-def figures(stdout):
-    found = re.findall(r"^(\w+) = (\S+)$", stdout, re.M)
-    names = [name for name, value in found]
-    assert len(names) == len(set(names)), "a figure printed twice"
-    return {name: float(value) for name, value in found}
 
 
 # EQUATION (4) ON THE STAND-IN

@@ -6,14 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import run_deck
+from decks import STUDY_CORNER, by_bias, figures, run_deck, study_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_ac.sp"
-CORNER = {"vcm": 0.81, "ictrl_min": 24e-6, "ictrl_max": 190e-6, "f_min": 40e6, "f_max": 120e6,
-          "cload": 20e-15, "amplitude": 0.4}
+CORNER = STUDY_CORNER
 ENDS = {"lo": "f_min", "hi": "f_max"}            # probe frequency of each end
-DIODE_OHMS = 1e3
 POLE_OHMS = 1e3
 MIM = (960e-15, 1130e-15)           # TA, TB
 
@@ -34,15 +32,6 @@ OTAS = {
 
 # STAND-IN CELLS
 
-def by_bias(pair):
-    # Affine in v(NB), so the term is pair[0] at ICTRL_min and pair[1] at ICTRL_max.
-    low, high = pair
-    v_low = CORNER["ictrl_min"] * DIODE_OHMS
-    v_high = CORNER["ictrl_max"] * DIODE_OHMS
-    slope = (high - low) / (v_high - v_low)
-    return f"({low:.12g}+{slope:.12g}*(v(NB)-{v_low:.12g}))"
-
-
 def ota(name, terms, offset_sign):
     return [f".subckt {name} INP INN OUT NB VDD VSS",
             f"BX VSS X i={by_bias(terms['gm'])}*v(INP,INN)",
@@ -59,24 +48,10 @@ def ota(name, terms, offset_sign):
 
 
 def stand_in(offset_sign=1, otas=OTAS):
-    lines = [".param " + " ".join(f"{name}={value:g}" for name, value in CORNER.items()),
-             ".subckt sky130_fd_pr__nfet_01v8_lvt d g s b W=1 L=1 nf=1",
-             f"RDS d s {DIODE_OHMS:g}",
-             ".ends",
-             ".subckt mim_m3_w8p00_l8p00_2x8_d1 TA TB BOT",
-             f"CA TA BOT {MIM[0]:.12g}",
-             f"CB TB BOT {MIM[1]:.12g}",
-             ".ends"]
+    lines = study_cells(MIM)
     for name, terms in otas.items():
         lines += ota(name, terms, offset_sign)
     return "\n".join(lines) + "\n"
-
-
-def figures(stdout):
-    found = re.findall(r"^(\w+) = (\S+)$", stdout, re.M)
-    names = [name for name, value in found]
-    assert len(names) == len(set(names)), "a figure printed twice"
-    return {name: float(value) for name, value in found}
 
 
 # CLOSED FORM
