@@ -8,7 +8,8 @@ from analysis import eq4
 
 CORNERS = ("tt", "ss", "ff")
 ENDS = ("lo", "hi")
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*_(?:lo|hi))\s*=\s*(\S+)\s*$", re.I)
+POINTS = ("lo", "p2", "p3", "p4", "hi")          # log-spaced in ICTRL, ends included
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*_(?:lo|p2|p3|p4|hi))\s*=\s*(\S+)\s*$", re.I)
 
 # Aims of the sizing (cuarel: architecture, section 4.1) and the range of taco.limits.toml
 F_LOW_MHZ = 40.0
@@ -27,7 +28,7 @@ class InputError(Exception):
 
 
 def read_log(path):
-    """The figures a bench printed, 'name_lo = number' or 'name_hi = number'."""
+    """The figures a bench printed, 'name_POINT = number' for POINT in POINTS."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -90,10 +91,10 @@ def eq4_inputs(values, end, where="ota_ac"):
     }
 
 
-def predict(ota_ac):
+def predict(ota_ac, points=POINTS):
     rows = []
     for corner in CORNERS:
-        for end in ENDS:
+        for end in points:
             where = f"ota_ac {corner}"
             params = eq4_inputs(ota_ac[corner], end, where)
             try:
@@ -133,7 +134,7 @@ def aims(rows):
         (f"b/W0 <= {highest:g} at the worst point: least {damped['b_over_w0']:.3f} "
          f"(greatest {lively['b_over_w0']:.3f} at {lively['corner']} {lively['end']}, no aim)",
          damped["b_over_w0"] <= highest, damped),
-        (f"phi <= {PHI_TT_DEG:g} deg at tt at both ends: greatest {skewed['phi_deg']:.2f} deg",
+        (f"phi <= {PHI_TT_DEG:g} deg at tt at every point: greatest {skewed['phi_deg']:.2f} deg",
          skewed["phi_deg"] <= PHI_TT_DEG, skewed),
     ]
 
@@ -141,7 +142,7 @@ def aims(rows):
 def compare(rows, osc):
     """Equation (4) against the transient held at zero growth by the loss it found."""
     result = []
-    for row in rows:
+    for row in (row for row in rows if row["end"] in ENDS):
         corner, end = row["corner"], row["end"]
         where = f"osc {corner}"
         values = osc[corner]

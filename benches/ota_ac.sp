@@ -1,4 +1,4 @@
-* OTA small-signal figures for equation (4), at both ends of the ICTRL range
+* OTA small-signal figures for equation (4), at five points of the ICTRL range
 
 * The corner supplies vcm, ictrl_min, ictrl_max, f_min, f_max and cload.
 .csparam ictrl_lo = {ictrl_min}
@@ -50,13 +50,11 @@ Vo4 o4 cm dc 0 ac 0
 XS4 cm i4 o4 nbs vd4 0 sizing_ota4
 
 .control
-let ictrl = vector(2)
-let ictrl[0] = ictrl_lo
-let ictrl[1] = ictrl_hi
-let fprobe = vector(2)
-let fprobe[0] = f_lo
-let fprobe[1] = f_hi
+* Five points, log-spaced in ICTRL from ICTRL_min (lo) to ICTRL_max (hi), each probed at a
+* frequency log-spaced from f_min to f_max.
 let point = 0
+let ictrl_step = (ictrl_hi/ictrl_lo)^0.25
+let f_step = (f_hi/f_lo)^0.25
 * Vectors made here live in the constant plot, so every analysis below can read them.
 let v1 = 0
 let v2 = 0
@@ -98,9 +96,9 @@ let r = 0
 let gm = 0
 let current = 0
 let probe = 0
-foreach end lo hi
-  let current = ictrl[point]
-  let probe = fprobe[point]
+foreach end lo p2 p3 p4 hi
+  let current = ictrl_lo*ictrl_step^point
+  let probe = f_lo*f_step^point
   alter Ibn dc = $&current
   alter Ibh dc = $&current
   alter Ibs dc = $&current

@@ -207,8 +207,8 @@ until the quad and tuning benches exist.
        The tuning bench prints phase_err_deg at every point of every corner, and quad runs
        every sample at both ends of the range in one ngspice run.
      - not built yet: rules of the tuning and quad benches, open on the pending list as
-       build:r2:quad_over_range. The sizing prints phi at both range ends of every corner and
-       confirms the case: phi is largest at ICTRL_min (2.84 against 2.49 degrees at tt, 3.48
+       build:r2:quad_over_range. The sizing prints phi at five points of the range at every corner
+       and confirms the case: phi is largest at ICTRL_min (2.84 against 2.49 degrees at tt, 3.48
        against 2.91 at ff), and the transient of the schematic oscillator agrees within 0.15
        degrees (``make study``, doc/sizing.md).
    * - H1

@@ -11,7 +11,7 @@ from decks import STUDY_CORNER, by_bias, figures, run_deck, study_cells
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_ac.sp"
 CORNER = STUDY_CORNER
-ENDS = {"lo": "f_min", "hi": "f_max"}            # probe frequency of each end
+POINTS = ("lo", "p2", "p3", "p4", "hi")
 POLE_OHMS = 1e3
 MIM = (960e-15, 1130e-15)           # TA, TB
 
@@ -28,6 +28,24 @@ OTAS = {
                     "cinp": 23e-15, "cinn": 19e-15, "cout": 47e-15, "offset": 0.05e-6,
                     "idd": (3.1e-6, 21e-6)},
 }
+
+
+# The bench's points: log-spaced in ICTRL and in the probe frequency, ends included.
+def ictrl(point):
+    step = POINTS.index(point) / (len(POINTS) - 1)
+    return CORNER["ictrl_min"] * (CORNER["ictrl_max"] / CORNER["ictrl_min"]) ** step
+
+
+def probe(point):
+    step = POINTS.index(point) / (len(POINTS) - 1)
+    return CORNER["f_min"] * (CORNER["f_max"] / CORNER["f_min"]) ** step
+
+
+# A stand-in term is affine in ICTRL (by_bias), pair[0] at ICTRL_min and pair[1] at ICTRL_max.
+def at(pair, point):
+    low, high = pair
+    share = (ictrl(point) - CORNER["ictrl_min"]) / (CORNER["ictrl_max"] - CORNER["ictrl_min"])
+    return low + (high - low) * share
 
 
 # STAND-IN CELLS
@@ -58,14 +76,13 @@ def stand_in(offset_sign=1, otas=OTAS):
 
 # The bench reads w from the imaginary part of gm/(1 + j w tau) at the probe, which is
 # gm w/W with W = (1 + (w tau)^2)/tau.
-def stand_in_terms(end):
-    index = list(ENDS).index(end)
-    omega = 2 * math.pi * CORNER[ENDS[end]]
+def stand_in_terms(point):
+    omega = 2 * math.pi * probe(point)
     one, two, four = (OTAS[f"sizing_ota{number}"] for number in (1, 2, 4))
     cload = CORNER["cload"]
     return {
-        "gm1": one["gm"][index], "gm2": two["gm"][index], "gm4": four["gm"][index],
-        "g1": one["g"][index], "g2": two["g"][index], "g4": four["g"][index],
+        "gm1": at(one["gm"], point), "gm2": at(two["gm"], point), "gm4": at(four["gm"], point),
+        "g1": at(one["g"], point), "g2": at(two["g"], point), "g4": at(four["g"], point),
         "c1": MIM[0] + cload + one["cout"] + four["cout"] + four["cinn"] + two["cinp"],
         "c2": MIM[1] + cload + two["cout"] + one["cinn"],
         "w1": (1 + (omega * one["tau"]) ** 2) / one["tau"],
@@ -76,8 +93,7 @@ def stand_in_terms(end):
 
 def expected(offset_sign):
     result = {}
-    for end in ENDS:
-        index = list(ENDS).index(end)
+    for end in POINTS:
         terms = stand_in_terms(end)
         offsets = {number: offset_sign * OTAS[f"sizing_ota{number}"]["offset"] for number in (1, 2, 4)}
         loss1 = terms["g1"] + terms["g4"] + terms["gm4"]
@@ -95,7 +111,7 @@ def expected(offset_sign):
             "net_c1eff_ff": (terms["c1"] - terms["gm4"] / terms["w4"]) * 1e15,
             "net_g2_us": terms["g2"] * 1e6,
             "net_c2_ff": terms["c2"] * 1e15,
-            "probe_mhz": CORNER[ENDS[end]] / 1e6,
+            "probe_mhz": probe(end) / 1e6,
             "node1_v": CORNER["vcm"] + shift[0],
             "node2_v": CORNER["vcm"] + shift[1],
         }
@@ -110,7 +126,7 @@ def expected(offset_sign):
             values[f"ota{number}_g_us"] = terms[f"g{number}"] * 1e6
             values[f"ota{number}_cout_ff"] = cell["cout"] * 1e15
             values[f"ota{number}_cin_ff"] = cell[pin] * 1e15
-            values[f"ota{number}_idd_ua"] = cell["idd"][index] * 1e6
+            values[f"ota{number}_idd_ua"] = at(cell["idd"], end) * 1e6
         result.update({f"{name}_{end}": value for name, value in values.items()})
     return result
 
@@ -130,7 +146,7 @@ def test_bench_reads_every_figure(tmp_path, offset_sign):
 
 def test_terms_are_distinct_enough_to_show_a_swap():
     target = expected(1)
-    for end in ENDS:
+    for end in POINTS:
         for figure in ("gm_us", "w_mhz", "vos_mv", "g_us", "cout_ff", "cin_ff", "idd_ua"):
             values = [target[f"ota{number}_{figure}_{end}"] for number in (1, 2, 4)]
             spread = min(abs(a - b) for a, b in [values[:2], values[1:], values[::2]])
@@ -177,7 +193,7 @@ def printed(tmp_path_factory):
 
 
 def test_study_reads_the_stand_in_terms(printed, sizing):
-    for end in ENDS:
+    for end in POINTS:
         terms = sizing.eq4_inputs(printed, end)
         target = stand_in_terms(end)
         assert sorted(terms) == sorted(target)

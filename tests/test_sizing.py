@@ -16,8 +16,10 @@ CORNERS = ("tt", "ss", "ff")
 ENDS = ("lo", "hi")
 TWO_PI = 2 * math.pi
 
-TARGET_MHZ = {("tt", "lo"): 35.0, ("ss", "lo"): 32.0, ("ff", "lo"): 38.0,
-              ("tt", "hi"): 135.0, ("ss", "hi"): 126.0, ("ff", "hi"): 145.0}
+POINTS = ("lo", "p2", "p3", "p4", "hi")
+RANGE_MHZ = {"tt": (35.0, 135.0), "ss": (32.0, 126.0), "ff": (38.0, 145.0)}
+TARGET_MHZ = {(corner, point): low * (high / low) ** (index / 4)
+              for corner, (low, high) in RANGE_MHZ.items() for index, point in enumerate(POINTS)}
 W1_MHZ = {"tt": 500.0, "ss": 470.0, "ff": 530.0}     # before tuning
 W2_MHZ = {"tt": 1200.0, "ss": 1150.0, "ff": 1250.0}  # before tuning
 TUNED = ("gm1", "gm2", "gm4", "g1", "g2", "g4", "w1", "w2", "w4")
@@ -118,10 +120,10 @@ def log(folder, bench, corner, run="nominal"):
 def study(root, targets=None, **fixed):
     targets = {**TARGET_MHZ, **(targets or {})}
     for corner in CORNERS:
-        points = {end: terms(corner, end, targets[corner, end], **fixed) for end in ENDS}
-        halved = {end: dict(p, gm1=p["gm1"] / 2) for end, p in points.items()}
+        points = {point: terms(corner, point, targets[corner, point], **fixed) for point in POINTS}
+        halved = {point: dict(p, gm1=p["gm1"] / 2) for point, p in points.items()}
         write_log(log(root, "ota_ac", corner), ota_ac_figures(points))
-        write_log(log(root, "osc", corner), osc_figures(points))
+        write_log(log(root, "osc", corner), osc_figures({end: points[end] for end in ENDS}))
         write_log(log(root, "headroom", corner), headroom_figures())
         write_log(log(root, "large", corner), large_figures())
         write_log(log(root, "ota_ac", corner, "halfw"), ota_ac_figures(halved))
@@ -212,8 +214,8 @@ def test_eq4_inputs_names_a_missing_figure():
 def aim_rows(changes):
     rows = []
     for corner in CORNERS:
-        for end in ENDS:
-            row = {"corner": corner, "end": end, "f0_mhz": 35.0 if end == "lo" else 130.0,
+        for end in POINTS:
+            row = {"corner": corner, "end": end, "f0_mhz": {"lo": 35.0, "hi": 130.0}.get(end, 70.0),
                    "b_over_w0": 0.07, "phi_deg": 2.0 if corner == "tt" else 3.5}
             row.update(changes.get((corner, end), {}))
             rows.append(row)
@@ -274,13 +276,23 @@ def test_phi_at_tt(order, worst, met):
     assert (row["corner"], row["end"]) == (where[0] if order == "worst_first" else where[-1])
 
 
+# Case Q2: the skew can peak inside the range, away from both ends.
+@pytest.mark.parametrize("phi, met", [(3.01, False), (2.99, True)])
+def test_phi_at_tt_inside_the_range(phi, met):
+    changes = spread("phi_deg", [("tt", "lo"), ("tt", "p3"), ("tt", "hi")], [2.9, phi, 2.8])
+    text, result, row = sizing.aims(aim_rows(changes))[4]
+
+    assert result is met
+    assert (row["corner"], row["end"]) == ("tt", "p3")
+
+
 # The ceiling holds the worst point, the least b/W0, so that start-up is not bought with far
 # more damping than it needs; the greatest point is printed and judged by nothing.
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("least, met", [(0.1001, False), (0.0999, True)])
 def test_ceiling_on_the_least_damping(order, least, met):
-    where = [(corner, end) for corner in CORNERS for end in ENDS]
-    others = [0.12, 0.14, 0.13, 0.15, 0.11]
+    where = [(corner, end) for corner in CORNERS for end in POINTS]
+    others = [0.11 + 0.003 * index for index in range(len(where) - 1)]
     values = [least] + others if order == "worst_first" else others + [least]
     text, result, row = sizing.aims(aim_rows(spread("b_over_w0", where, values)))[3]
 
@@ -303,9 +315,9 @@ def test_greatest_damping_is_printed_not_judged():
 def nominal():
     ota_ac, osc = {}, {}
     for corner in CORNERS:
-        points = {end: terms(corner, end) for end in ENDS}
+        points = {point: terms(corner, point) for point in POINTS}
         ota_ac[corner] = ota_ac_figures(points)
-        osc[corner] = osc_figures(points)
+        osc[corner] = osc_figures({end: points[end] for end in ENDS})
     return sizing.predict(ota_ac), osc
 
 

@@ -117,10 +117,10 @@ and +352 against -63 mV.
 ## Small-signal figures and equation (4)
 
 `benches/ota_ac.sp` measures each OTA alone, driven at the input that swings in the oscillator
-with its output held at VCM, at both range ends: gm at 1 kHz, the output conductance, the
-effective pole w from the phase of gm at the range end's probe frequency (40 MHz at ICTRL_min,
-120 MHz at ICTRL_max), the input and output capacitance, the systematic input offset and the
-supply current. It also holds both nodes of the assembled network at their operating voltages
+with its output held at VCM, at five points log-spaced in ICTRL from ICTRL_min to ICTRL_max
+(p2 to p4 between the ends): gm at 1 kHz, the output conductance, the effective pole w from the
+phase of gm at a probe frequency log-spaced from 40 MHz at ICTRL_min to 120 MHz at ICTRL_max,
+the input and output capacitance, the systematic input offset and the supply current. It also holds both nodes of the assembled network at their operating voltages
 and measures its admittance matrix, which folds the gate-drain coupling between the nodes and
 the capacitors into the terms of equation (4). `analysis/sizing.py` maps those terms and solves
 equation (4). OTA figures at the top of the range (run S):
@@ -140,24 +140,34 @@ the drive at INN reaches the output without passing the mirror.
 
 Equation (4) on the network's terms (run S):
 
-| Corner | End | gm1 (uS) | k | w1/2pi (MHz) | w2/2pi (MHz) | A2 | C1 (fF) | f0 (MHz) | b/W0 | phi (deg) |
+| Corner | Point | gm1 (uS) | k | w1/2pi (MHz) | w2/2pi (MHz) | A2 | C1 (fF) | f0 (MHz) | b/W0 | phi (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | ICTRL_min | 236 | 0.018 | 323 | 325 | 20.5 | 1173 | 32.1 | 0.083 | 2.84 |
+| tt | p2 | 373 | 0.018 | 514 | 519 | 20.4 | 1174 | 50.8 | 0.080 | 2.76 |
+| tt | p3 | 582 | 0.018 | 813 | 822 | 20.2 | 1174 | 79.3 | 0.077 | 2.66 |
+| tt | p4 | 892 | 0.019 | 1263 | 1271 | 20.0 | 1175 | 121.4 | 0.073 | 2.57 |
 | tt | ICTRL_max | 1327 | 0.020 | 1917 | 1891 | 19.4 | 1176 | 180.5 | 0.067 | 2.49 |
 | ss | ICTRL_min | 231 | 0.016 | 321 | 320 | 22.0 | 1325 | 27.8 | 0.066 | 2.35 |
+| ss | p2 | 365 | 0.017 | 508 | 510 | 22.0 | 1325 | 44.1 | 0.065 | 2.32 |
+| ss | p3 | 571 | 0.017 | 800 | 804 | 21.9 | 1326 | 68.9 | 0.064 | 2.27 |
+| ss | p4 | 875 | 0.017 | 1241 | 1234 | 21.7 | 1327 | 105.5 | 0.061 | 2.23 |
 | ss | ICTRL_max | 1297 | 0.018 | 1886 | 1815 | 21.1 | 1328 | 156.3 | 0.056 | 2.19 |
 | ff | ICTRL_min | 242 | 0.019 | 325 | 328 | 19.1 | 1033 | 37.4 | 0.105 | 3.48 |
+| ff | p2 | 381 | 0.019 | 519 | 526 | 19.0 | 1033 | 58.9 | 0.100 | 3.34 |
+| ff | p3 | 594 | 0.019 | 823 | 837 | 18.7 | 1034 | 92.0 | 0.095 | 3.19 |
+| ff | p4 | 911 | 0.020 | 1282 | 1301 | 18.4 | 1034 | 140.8 | 0.089 | 3.04 |
 | ff | ICTRL_max | 1358 | 0.021 | 1948 | 1953 | 17.9 | 1035 | 209.8 | 0.083 | 2.91 |
 
 - The predicted range covers 40 to 120 MHz at every corner: the lowest setting reaches 37.4 MHz
   at ff and the top reaches 156.3 MHz at ss.
 - b/W0 is 0.056 at the worst point (ss, top) and at most 0.105 (ff, bottom).
-- phi is 2.49 to 2.84 degrees at tt over the range, and 2.19 to 3.48 degrees over the corners.
+- phi is 2.49 to 2.84 degrees at tt at every point, and 2.19 to 3.48 degrees over the corners.
   As case Q2 expects, phi is largest at the bottom of the range, where the gain is higher and
-  1/A smaller.
+  1/A smaller, and it falls steadily towards the top. Near 80 MHz (p3 at tt, 79.3 MHz) it is
+  2.66 degrees with b/W0 = 0.077.
 - The predistortion is placed by the mirror size alone: the mirror node's capacitance sets w,
   and the pair and the mirror keep a similar inversion level over the range, so W0/w holds
-  between 0.086 and 0.114 at every point.
+  between 0.083 and 0.115 at every point (both OTAs).
 - OTA4 is its own cell with one tail unit against OTA1's 64, k = 0.016 to 0.021. Each unit of
   OTA4's tail lowers b/W0 by about 0.02, which is the trim left for the extracted design.
 
