@@ -96,7 +96,7 @@ crossings: views
 # in the log and fails the target at the end.
 crossings-study:
 	status=0; \
-	for corner in $(CROSSINGS); do \
+	for corner in $(CROSSINGS) ss_cold_200mvpp; do \
 		signoff sim analysis/crossings_sizing.toml ota_ac headroom osc --samples 0 --schematic \
 			--corner $$corner --out build/crossings_study/$$corner; \
 		code=$$?; [ $$code -le 1 ] || exit $$code; [ $$code -eq 0 ] || status=1; \

@@ -14,7 +14,7 @@ schematics:
 |---|---|---|
 | S | `make study` | tt, ss (high R and C) and ff (low R and C) at 1.4 V and 27 C; benches `ota_ac`, `ota_headroom`, `osc_tran` and `ota_large`, then `python3 -m analysis.sizing build/study` |
 | H | `make study`, second step | as run S, with OTA1's pair width halved (`-D ota1=sizing_ota1_halfw`), bench `ota_ac` |
-| X | `make crossings-study` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
+| X | `make crossings-study` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C; ss at -40 C again at 200 mVpp |
 | E | `python3 -m analysis.eq4 --paper-example` | the paper's worked example |
 
 ## Equation (4) with the damping term
@@ -76,10 +76,9 @@ and VCM only shares that sum between them. At 400 mVpp the mirror therefore has 
 low VSG, which sets these choices:
 
 - Mirror: pfet_01v8 at L = 0.2 um, 76 um per side, so the full tail current runs at about
-  2 uA/um and VSG_p is 0.96 V at ss (run S). A longer mirror raises VSG_p, and a narrower one
-  raises the current density; either closes the budget. The short length costs gain: A is 19
-  to 23.
-- Inversion level: the pair runs in moderate inversion at the top (gm/Id about 18 at 190 uA)
+  2 uA/um and VSG_p is 0.96 V at ss (run S). A longer or a narrower mirror raises VSG_p and
+  breaks the budget. The short length costs gain: A is 19 to 23.
+- Inversion level: the pair runs in moderate inversion at the top (gm/Id about 18 at ICTRL_max)
   and in weak inversion at the bottom, and the tail is wide (96 um) for a small Vdsat.
 - VCM: one value, 0.81 V, closes all three corners at 27 C. At the top of the range VCM may
   rise by the pair margin and fall by the tail margin, 29 and 30 mV at ss, 44 and 54 mV at tt,
@@ -89,7 +88,7 @@ low VSG, which sets these choices:
   shifting the inputs moves the pair and tail margins against each other and gains nothing.
 
 The headroom bench (`benches/ota_headroom.sp`) centres each swinging input on its node's own
-operating voltage in the free network (v1 = 0.823 V, v2 = 0.794 V at ss, run S), sweeps it over
+operating voltage in the free network (v1 = 0.824 V, v2 = 0.794 V at ss, run S), sweeps it over
 +-200 mV with the output held there, then sweeps the output with the inputs held, and prints
 vds - vdsat of every device of all three OTAs. Figures at 400 mVpp (run S), in mV:
 
@@ -120,9 +119,10 @@ and +352 against -63 mV.
 with its output held at VCM, at five points log-spaced in ICTRL from ICTRL_min to ICTRL_max
 (p2 to p4 between the ends): gm at 1 kHz, the output conductance, the effective pole w from the
 phase of gm at a probe frequency log-spaced from 40 MHz at ICTRL_min to 120 MHz at ICTRL_max,
-the input and output capacitance, the systematic input offset and the supply current. It also holds both nodes of the assembled network at their operating voltages
-and measures its admittance matrix, which folds the gate-drain coupling between the nodes and
-the capacitors into the terms of equation (4). `analysis/sizing.py` maps those terms and solves
+the input and output capacitance, the systematic input offset and the supply current. It also
+holds both nodes of the assembled network at their operating voltages and measures its
+admittance matrix, which folds the gate-drain coupling between the nodes and the capacitors
+into the terms of equation (4). `analysis/sizing.py` maps those terms and solves
 equation (4). OTA figures at the top of the range (run S):
 
 | Corner | OTA | gm (uS) | G (uS) | A | w/2pi (MHz) | Cin (fF) | Cout (fF) | Vos (mV) | Idd (uA) |
@@ -223,8 +223,8 @@ predicted 156 MHz at ss becomes about 137 to 145 MHz before extraction. The dist
 larger risk. C2 integrates OTA2's current, which divides its n-th harmonic by n, so v2 carries
 about 1.8 % THD at 150 mVpp and 2.6 % at 200 mVpp at the top of the range, and 3.5 % and 4.6 %
 at the bottom. The 80 MHz point lies between, so the THD row (3 % at 80 MHz) can hold only with
-the amplitude near the bottom of the amplitude row. This is listed as `miss:distortion:ota2_200mvpp` until
-the THD bench shows the figure.
+the amplitude near the bottom of the amplitude row. This is listed as
+`miss:distortion:ota2_200mvpp` until the THD bench shows the figure.
 
 ## OTA1 with its pair width halved
 
@@ -233,8 +233,8 @@ on the faulted network gives f_high = 139.3 MHz at ss, against 156.3 MHz nominal
 small signal the fault does not reach the 120 MHz limit. With the limiter's compression (0.88
 to 0.93) it comes to about 123 to 130 MHz before the layout's wiring, still above 120 MHz, so
 the tuning_high row may not catch it. The fault also lowers b/W0 at ss to 0.020. Whether
-spec:tuning_high fails is decided on the extracted oscillator. If it does not, the fault becomes a
-listed miss, and the margin is kept.
+spec:tuning_high fails is decided on the extracted oscillator. If it does not, the fault becomes
+a listed miss, and the margin is kept.
 
 ## Crossings
 
@@ -251,8 +251,7 @@ top of the range:
 The lowest setting stays below 40 MHz at every crossing (at most 35.0 MHz, ss with low R and C).
 Cold ss breaks the headroom at 400 mVpp: VSG_p at full current rises to 1.08 V, and OTA2's pair
 device sits 51 mV in triode at the peak of v1. Its pair and tail margins add to -20 mV, so no VCM
-mends it. At 200 mVpp the same crossing keeps 22 mV (a run of `ota_headroom` at ss, -40 C with
-amplitude = 0.2, made once from a scratch copy of `analysis/crossings_sizing.toml`). The case is
-listed as `miss:headroom:ss_cold_top`. The phase error stays below 4 degrees at every crossing.
-At cold ss phi falls to 1.75 degrees, so b/W0 falls to about 0.04 by the relation above, below
-the aim of 0.05 but still positive.
+mends it. At 200 mVpp the same crossing keeps 22 mV (run X, crossing `ss_cold_200mvpp`). The
+case is listed as `miss:headroom:ss_cold_top`. The phase error stays below 4 degrees at every
+crossing. At cold ss phi falls to 1.75 degrees, so b/W0 falls to about 0.04 by the relation
+above, below the aim of 0.05 but still positive.
