@@ -101,7 +101,7 @@ def predict(ota_ac, points=POINTS):
                 result = eq4.solve(params)
             except eq4.InputError as error:
                 raise InputError(f"{where} {end}: {error}")
-            d, nb, n0 = eq4.coefficients(params)
+            nb = eq4.coefficients(params)[1]
             rows.append({"corner": corner, "end": end, "params": params,
                          "cancel_us": nb / params["c2"] * 1e6, **result})
     return rows

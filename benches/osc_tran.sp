@@ -57,7 +57,6 @@ let sigma0 = 0
 let sigma1 = 0
 let trial = 0
 let loss = 0
-let sigma2 = 0
 let resistance = 0
 let cycles = 8
 let alive = 0

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,9 +20,13 @@ def run_deck(bench, tmp_path, standin):
     return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
 
 
-# STUDY BENCHES (analysis/sizing.toml)
-STUDY_CORNER = {"vcm": 0.81, "ictrl_min": 24e-6, "ictrl_max": 190e-6, "f_min": 40e6, "f_max": 120e6,
-                "cload": 20e-15, "amplitude": 0.4}
+# STUDY BENCHES
+def study_corner(name="tt", config="analysis/sizing.toml"):
+    corners = tomllib.loads((ROOT / config).read_text())["corner"]
+    return next(corner for corner in corners if corner["name"] == name)
+
+
+STUDY_CORNER = study_corner()["params"]
 DIODE_OHMS = 1e3
 
 

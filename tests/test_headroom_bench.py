@@ -2,12 +2,11 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from decks import figures, run_deck
+from decks import figures, run_deck, study_corner
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_headroom.sp"
@@ -20,14 +19,8 @@ QUANTITIES = ("vds", "vdsat", "vgs", "vth")
 PRINTED_MV = 0.01           # the bench prints six digits
 
 
-def tt_corner():
-    corners = tomllib.loads((ROOT / "analysis/sizing.toml").read_text())["corner"]
-    corner = next(corner for corner in corners if corner["name"] == "tt")
-    assert corner["vdd"] == 1.4, "run_deck sets vdd = 1.4"
-    return corner
-
-
-CORNER = tt_corner()
+CORNER = study_corner()
+assert CORNER["vdd"] == 1.4, "run_deck sets vdd = 1.4"
 PARAMS = CORNER["params"]
 SWING = PARAMS["amplitude"] / 2
 

@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -465,3 +466,17 @@ def test_zero_ota_conductance_does_not_crash(tmp_path):
     assert "Traceback" not in result.stderr
     assert result.returncode == 0, result.stdout + result.stderr
     assert "| tt | lo | OTA1 | " in result.stdout and " | 0.00 | inf | " in result.stdout
+
+
+# The crossings run the study's own range; only the extra cold run halves the amplitude.
+def test_crossings_keep_the_study_range():
+    study = tomllib.loads((ROOT / "analysis/sizing.toml").read_text())["corner"]
+    crossings = tomllib.loads((ROOT / "analysis/crossings_sizing.toml").read_text())["corner"]
+    params = study[0]["params"]
+    assert all(corner["params"] == params for corner in study)
+    assert len(crossings) == 5
+    for corner in crossings:
+        expected = dict(params, amplitude=params["amplitude"] / 2) \
+            if corner["name"] == "ss_cold_200mvpp" else params
+        assert corner["params"] == expected, corner["name"]
+
