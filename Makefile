@@ -5,9 +5,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study clean
+.PHONY: all prims taco rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study clean
 
-all: prims
+all: prims taco
 
 # LAYOUTS AND VIEWS
 build/stamp.mag: gen/*.tcl $(CASES)
@@ -15,10 +15,15 @@ build/stamp.mag: gen/*.tcl $(CASES)
 	$(MAGIC) gen/build.tcl
 	touch $@
 
+# The OTAs draw their own primitives into build/mag, after the sweep has emptied it.
+build/stamp.blocks: build/stamp.mag blocks/*.tcl
+	$(MAGIC) blocks/build.tcl
+	touch $@
+
 build/views/pair.sp build/views/mirror.sp build/views/mim.sp build/views/prims.cells.toml: gen/*.tcl $(CASES)
 	tclsh gen/sweep.tcl build/views
 
-views: build/stamp.mag build/views/pair.sp build/views/mirror.sp build/views/mim.sp
+views: build/stamp.mag build/stamp.blocks build/views/pair.sp build/views/mirror.sp build/views/mim.sp
 
 # Copies freshly built views over the committed ones; signoff's rebuilt check holds them equal.
 cells: views
@@ -35,6 +40,9 @@ rules: views
 
 prims: rules
 	signoff run signoff/prims.toml
+
+taco: views
+	signoff run signoff/taco.toml
 
 # Stands in for the mim_value row (see signoff/pending); reads the last `make prims`.
 mim-value:

@@ -89,3 +89,65 @@ proc cuarel::geom::open_cell {name} {
     ::magic::erase *
     ::magic::erase labels
 }
+
+# VIAS
+# Magic's via1 and via2 types are drawn at the cut plus the smaller enclosure on every side;
+# the one-direction enclosures (via.5a, via2.4a) are painted along the given axis.
+
+# Via1 centred on (x, y) with its metal1 stretched along axis x or y, and its metal2 along
+# axis upper where no strap covers it.
+proc cuarel::geom::via1 {x y {along y} {upper ""}} {
+    set h [expr {[cuarel::rules::get via1_area] / 2}]
+    set d [expr {[cuarel::rules::get via.5a] - [cuarel::rules::get via.4a]}]
+    lassign [expr {$along eq "y" ? [list 0 $d] : [list $d 0]}] dx dy
+    rect m1 [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}]
+    rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    if {$upper ne ""} {
+        set d [expr {[cuarel::rules::get met2.5] - [cuarel::rules::get met2.4]}]
+        lassign [expr {$upper eq "y" ? [list 0 $d] : [list $d 0]}] dx dy
+        rect m2 [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}]
+    }
+}
+
+# Via2 centred on (x, y) with its metal2 stretched along axis x or y.
+proc cuarel::geom::via2 {x y {along x}} {
+    set h [expr {[cuarel::rules::get via2_area] / 2}]
+    set d [expr {[cuarel::rules::get via2.4a] - [cuarel::rules::get via2.4]}]
+    lassign [expr {$along eq "x" ? [list $d 0] : [list 0 $d]}] dx dy
+    rect m2 [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}]
+    rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Metal3 landing of a via2 centred on (x, y), met3.4 on every side.
+proc cuarel::geom::land3 {x y} {
+    set h [expr {[cuarel::rules::get via2_area] / 2 + [cuarel::rules::get met3.4] - [cuarel::rules::get via2.4]}]
+    rect m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Stack from metal1 or metal2 up to metal3 at (x, y); the lower enclosures lie along x.
+proc cuarel::geom::stack {from x y} {
+    if {$from ni {m1 m2}} {
+        error "geom: a stack starts on m1 or m2 (got $from)"
+    }
+    if {$from eq "m1"} {
+        via1 $x $y x
+    }
+    via2 $x $y x
+    land3 $x $y
+}
+
+# Straight wire of the given width along x or y, centred on the line from (x1, y1) to
+# (x2, y2); its ends stop at the points.
+proc cuarel::geom::wire {type width x1 y1 x2 y2} {
+    set h [expr {$width / 2}]
+    if {$width % 2} {
+        error "geom: wire width $width is odd, so its edges would fall off the grid"
+    }
+    if {$y1 == $y2} {
+        rect $type [expr {min($x1, $x2)}] [expr {$y1 - $h}] [expr {max($x1, $x2)}] [expr {$y1 + $h}]
+    } elseif {$x1 == $x2} {
+        rect $type [expr {$x1 - $h}] [expr {min($y1, $y2)}] [expr {$x1 + $h}] [expr {max($y1, $y2)}]
+    } else {
+        error "geom: wire from ($x1, $y1) to ($x2, $y2) is neither along x nor along y"
+    }
+}

@@ -1,5 +1,7 @@
 # Binary-weighted current-mirror array: a diode-connected unit IN and segments D0, D1, ...
 # of 1, 2, 4, ... units, with an optional base segment DBASE that no word switches off.
+# With diode 0 the row has no diode unit and its common gate is the port G, so that a
+# segment can stand apart from its diode (the tail of an OTA, fed from a bias block).
 #
 # The row is built from elements of two fingers around one drain strip, so every drain
 # strip is flanked by two gates of its own segment and every element boundary is a source
@@ -23,19 +25,19 @@ namespace eval cuarel::mirror {
 }
 
 proc cuarel::mirror::defaults {} {
-    return {device nfet_01v8_lvt w 1.0 l 0.5 nf 4 bits 4 base 0 nd 1}
+    return {device nfet_01v8_lvt w 1.0 l 0.5 nf 4 bits 4 base 0 nd 1 diode 1}
 }
 
 # Parameter check; returns the completed dict with the cell name, or raises an error.
 proc cuarel::mirror::check {params} {
     variable fingers_max
-    set p [cuarel::geom::params mirror [defaults] $params {device w l nf bits base nd name}]
+    set p [cuarel::geom::params mirror [defaults] $params {device w l nf bits base nd diode name}]
 
     set spec [cuarel::pair::device_spec mirror $p]
     set w [cuarel::geom::units [dict get $p w]]
     set l [cuarel::geom::units [dict get $p l]]
 
-    foreach key {nf bits base nd} {
+    foreach key {nf bits base nd diode} {
         if {![regexp {^(0|[1-9][0-9]{0,2})$} [dict get $p $key]]} {
             error "mirror: $key must be a decimal integer below 1000 (got [dict get $p $key])"
         }
@@ -44,16 +46,24 @@ proc cuarel::mirror::check {params} {
     if {$nf < 4 || $nf % 4 != 0} {
         error "mirror: nf per unit must be a positive multiple of 4 (got $nf)"
     }
+    set diode [dict get $p diode]
+    if {$diode > 1} {
+        error "mirror: diode must be 0 or 1 (got $diode)"
+    }
     set bits [dict get $p bits]
-    if {$bits < 1 || $bits > 16} {
-        error "mirror: bits must be 1 to 16 (got $bits)"
+    set fewest [expr {$diode ? 1 : 0}]
+    if {$bits < $fewest || $bits > 16} {
+        error "mirror: bits must be $fewest to 16 (got $bits)"
     }
     set nd [dict get $p nd]
     if {$nd < 1 || $nd > 4} {
         error "mirror: nd, dummy fingers at each row end, must be 1 to 4 (got $nd)"
     }
     set base [dict get $p base]
-    set fingers [expr {((1 << $bits) + $base) * $nf}]
+    if {!$diode && $bits == 0 && $base == 0} {
+        error "mirror: a row without a diode needs bits or a base segment"
+    }
+    set fingers [expr {((1 << $bits) - 1 + $diode + $base) * $nf}]
     if {$fingers > $fingers_max} {
         error "mirror: $bits bits with base $base and nf $nf need $fingers fingers, more than the $fingers_max of one row"
     }
@@ -62,6 +72,9 @@ proc cuarel::mirror::check {params} {
         [cuarel::geom::tag $w] [cuarel::geom::tag $l] $nf $bits]
     if {$base > 0} {
         append name _base$base
+    }
+    if {!$diode} {
+        append name _nodiode
     }
     append name _d$nd
     if {[dict exists $params name] && [dict get $params name] ne $name} {
@@ -73,7 +86,10 @@ proc cuarel::mirror::check {params} {
 
 # Segments as {net weight}, the diode first.
 proc cuarel::mirror::segments {p} {
-    set result {{IN 1}}
+    set result {}
+    if {[dict get $p diode]} {
+        lappend result {IN 1}
+    }
     for {set bit 0} {$bit < [dict get $p bits]} {incr bit} {
         lappend result [list D$bit [expr {1 << $bit}]]
     }
@@ -84,7 +100,16 @@ proc cuarel::mirror::segments {p} {
 }
 
 proc cuarel::mirror::ports {p} {
-    concat [lmap segment [segments $p] {lindex $segment 0}] S B
+    set nets [lmap segment [segments $p] {lindex $segment 0}]
+    if {![dict get $p diode]} {
+        lappend nets G
+    }
+    concat $nets S B
+}
+
+# Common gate net: the diode's drain, or the port G of a row without a diode.
+proc cuarel::mirror::gate {p} {
+    expr {[dict get $p diode] ? "IN" : "G"}
 }
 
 # FINGER PATTERN
@@ -92,7 +117,8 @@ proc cuarel::mirror::ports {p} {
 # Drain net of each element, left to right. The mirror symmetry cancels a gradient that is
 # linear along the row. Against a curved one, each segment's elements of one half start
 # spread evenly from the centre to the end, and single swaps then bring every segment's
-# mean squared distance from the centre as near to the diode's as the slots allow.
+# mean squared distance from the centre as near to the diode's as the slots allow (to the
+# first segment's in a row without a diode).
 proc cuarel::mirror::elements {p} {
     set quarter [expr {[dict get $p nf] / 4}]
     set slots {}
@@ -107,14 +133,15 @@ proc cuarel::mirror::elements {p} {
     }
     set half [lmap slot [lsort -real -index 0 [lsort -integer -index 1 $slots]] {lindex $slot 2}]
 
-    set cost [spread $half]
+    set reference [lindex [segments $p] 0 0]
+    set cost [spread $half $reference]
     while 1 {
         set best {}
         for {set i 0} {$i < [llength $half]} {incr i} {
             for {set j [expr {$i + 1}]} {$j < [llength $half]} {incr j} {
                 if {[lindex $half $i] eq [lindex $half $j]} continue
                 set trial [lreplace [lreplace $half $i $i [lindex $half $j]] $j $j [lindex $half $i]]
-                set trial_cost [spread $trial]
+                set trial_cost [spread $trial $reference]
                 if {$trial_cost < $cost - 1e-9} {
                     set cost $trial_cost
                     set best $trial
@@ -128,8 +155,9 @@ proc cuarel::mirror::elements {p} {
 }
 
 # Sum over the segments of the squared difference between the mean squared distance of
-# their elements from the centre and the diode's, slot i lying i + 1/2 from the centre.
-proc cuarel::mirror::spread {half} {
+# their elements from the centre and the reference segment's, slot i lying i + 1/2 from
+# the centre.
+proc cuarel::mirror::spread {half reference} {
     set sums [dict create]
     set counts [dict create]
     set i 0
@@ -141,10 +169,10 @@ proc cuarel::mirror::spread {half} {
         dict incr counts $net
         incr i
     }
-    set diode [expr {[dict get $sums IN] / [dict get $counts IN]}]
+    set target [expr {[dict get $sums $reference] / [dict get $counts $reference]}]
     set cost 0.0
     dict for {net sum} $sums {
-        set cost [expr {$cost + ($sum / [dict get $counts $net] - $diode) ** 2}]
+        set cost [expr {$cost + ($sum / [dict get $counts $net] - $target) ** 2}]
     }
     return $cost
 }
@@ -156,8 +184,9 @@ proc cuarel::mirror::fingers {p} {
     for {set i 0} {$i < $nd} {incr i} {
         lappend result {dummy S S S}
     }
+    set gate [gate $p]
     foreach net [elements $p] {
-        lappend result [list active $net IN S] [list active $net IN S]
+        lappend result [list active $net $gate S] [list active $net $gate S]
     }
     for {set i 0} {$i < $nd} {incr i} {
         lappend result {dummy S S S}
@@ -262,6 +291,17 @@ proc cuarel::mirror::draw {params {folder .}} {
     }
     rect li [expr {$pitch - $hc - $lienc}] $gate_low [expr {(2 * $count - 1) * $pitch + $hc + $lienc}] $gate_high
 
+    # Without a diode the gate line comes up to metal1 over every gate contact.
+    if {![dict get $p diode]} {
+        for {set e 0} {$e < $count} {incr e} {
+            set x [expr {(2 * $e + 1) * $pitch}]
+            rect mcon [expr {$x - $hc}] $gate_low [expr {$x + $hc}] $gate_high
+        }
+        set gate_m1 [list [expr {$pitch - $hc - [cuarel::rules::get met1.5]}] [expr {$gate_low - $m1enc}] \
+            [expr {(2 * $count - 1) * $pitch + $hc + [cuarel::rules::get met1.5]}] [expr {$gate_high + $m1enc}]]
+        rect m1 {*}$gate_m1
+    }
+
     # DUMMY GATES, contacted above the row to their outer strips
     set xl [expr {$first * $pitch}]
     set xr [expr {$last * $pitch}]
@@ -315,6 +355,10 @@ proc cuarel::mirror::draw {params {folder .}} {
     set index 0
     dict for {net yc} $tracks {
         cuarel::geom::pin $net m2 $x1 [expr {$yc - $spot / 2}] [expr {$x1 + $spot}] [expr {$yc + $spot / 2}] [incr index]
+    }
+    if {![dict get $p diode]} {
+        lassign $gate_m1 gx1 gy1
+        cuarel::geom::pin G m1 $gx1 $gy1 [expr {$gx1 + $spot}] [expr {$gy1 + $spot}] [incr index]
     }
     set xs [expr {$count * $pitch + $half + 2}]
     cuarel::geom::pin S m2 $xs [expr {$mid - $spot / 2}] [expr {$xs + $spot}] [expr {$mid + $spot / 2}] [incr index]

@@ -356,20 +356,13 @@ proc cuarel::pair::draw_row {p g units y0 pads} {
     return [dict create mid $mid first $first last $last]
 }
 
-# Via1 centred on (x, y) with metal1 wide enough on every side.
+# Via1 with its metal1 along the column, via2 with its metal2 along the strap
 proc cuarel::pair::via1 {x y} {
-    set h [expr {[cuarel::rules::get via1_area] / 2}]
-    set d [expr {[cuarel::rules::get via.5a] - [cuarel::rules::get via.4a]}]
-    rect m1 [expr {$x - $h}] [expr {$y - $h - $d}] [expr {$x + $h}] [expr {$y + $h + $d}]
-    rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    cuarel::geom::via1 $x $y y
 }
 
-# Via2 centred on (x, y) with metal2 wide enough on every side.
 proc cuarel::pair::via2 {x y} {
-    set h [expr {[cuarel::rules::get via2_area] / 2}]
-    set d [expr {[cuarel::rules::get via2.4a] - [cuarel::rules::get via2.4]}]
-    rect m2 [expr {$x - $h - $d}] [expr {$y - $h}] [expr {$x + $h + $d}] [expr {$y + $h}]
-    rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    cuarel::geom::via2 $x $y x
 }
 
 # Substrate tap strip along a row, contacted over its length, metal1 on top.
