@@ -53,8 +53,6 @@ test round-trip-um {micrometres survive units and back} -body {
     }
 } -result {1 1 1 1 1 1 1 1}
 
-cleanupTests
-
 # NUMBERS TCL WOULD READ IN ANOTHER WAY
 test units-infinite {infinity is no size} -body {
     cuarel::geom::units Inf
@@ -67,3 +65,22 @@ test units-nan {NaN is no size} -body {
 test units-huge {a value past any die} -body {
     cuarel::geom::units 1e400
 } -returnCodes error -result {value: not a plain number of micrometres (1e400)}
+
+# WIRES AND STACKS
+test wire-diagonal {a wire along neither axis} -body {
+    cuarel::geom::wire m2 34 0 0 100 50
+} -returnCodes error -result {geom: wire from (0, 0) to (100, 50) is neither along x nor along y}
+
+test wire-odd-width {an odd width puts the edges off the grid} -body {
+    cuarel::geom::wire m2 35 0 0 100 0
+} -returnCodes error -result {geom: wire width 35 is odd, so its edges would fall off the grid}
+
+test stack-start-layer {a stack from local interconnect} -body {
+    cuarel::geom::stack li 0 0
+} -returnCodes error -result {geom: a stack starts on m1 or m2 (got li)}
+
+test stack-start-top {a stack from metal3} -body {
+    cuarel::geom::stack m3 0 0
+} -returnCodes error -result {geom: a stack starts on m1 or m2 (got m3)}
+
+cleanupTests

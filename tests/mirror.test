@@ -35,7 +35,10 @@ proc mirror_name {params} {
 
 # Segment weights by net, worked out apart from the generator
 proc mirror_weights {p} {
-    set weights {IN 1}
+    set weights {}
+    if {[dict get $p diode]} {
+        lappend weights IN 1
+    }
     for {set bit 0} {$bit < [dict get $p bits]} {incr bit} {
         lappend weights D$bit [expr {1 << $bit}]
     }
@@ -84,6 +87,7 @@ proc mirror_spice_faults {params} {
     set text [cuarel::mirror::spice $params]
     set count [llength [cuarel::mirror::elements $p]]
     set nd [dict get $p nd]
+    set gate [expr {[dict get $p diode] ? "IN" : "G"}]
     set faults {}
     set devices [regexp -all -line {^X} $text]
     if {$devices != 2 * $count + 2 * $nd} {
@@ -94,11 +98,14 @@ proc mirror_spice_faults {params} {
         lappend faults "$dummies dummies, not [expr {2 * $nd}]"
     }
     foreach {net weight} [mirror_weights $p] {
-        set found [regexp -all -line "^X${net}_\\d+ $net IN S B " $text]
+        set found [regexp -all -line "^X${net}_\\d+ $net $gate S B " $text]
         set expected [expr {$weight * [dict get $p nf]}]
         if {$found != $expected} {
             lappend faults "$net has $found devices, not $expected"
         }
+    }
+    if {$gate eq "G" && [regexp -all -line {^X\S+ \S+ IN } $text]} {
+        lappend faults "gate IN in a row without a diode"
     }
     if {[string first m= [string tolower $text]] >= 0} {
         lappend faults "multiplier m= in the netlist"
@@ -121,6 +128,18 @@ set mirror_extras {
     {bits 2 nf 8 nd 2}
     {bits 3 base 1 nf 8}
     {bits 3 base 2 nf 8}
+}
+
+# Rows without a diode, as in an OTA tail
+set mirror_nodiodes {
+    {device nfet_01v8_lvt w 0.42 l 0.5 nf 4 bits 0 base 8 diode 0 nd 1}
+    {device nfet_01v8_lvt w 0.42 l 0.5 nf 4 bits 0 base 1 diode 0 nd 1}
+    {bits 0 base 3 nf 8 diode 0}
+    {bits 1 nf 4 diode 0}
+    {bits 2 nf 4 diode 0}
+    {bits 3 base 2 nf 4 diode 0 nd 2}
+    {device pfet_01v8 bits 2 base 1 nf 4 diode 0}
+    {bits 4 base 5 nf 4 diode 0}
 }
 
 # ROW LIMIT
@@ -374,5 +393,69 @@ test mirror-draw-ports {the saved cell has its ports in order} -constraints magi
 } -cleanup {
     file delete -force [file join $root build test mirror-draw-ports]
 } -result {IN D0 D1 DBASE S B}
+
+# ROWS WITHOUT A DIODE
+test mirror-nodiode-name {an OTA tail row} -body {
+    mirror_name {device nfet_01v8_lvt w 0.42 l 0.5 nf 4 bits 0 base 8 diode 0 nd 1}
+} -result mirror_nlvt_w0p42_l0p50_nf4_b0_base8_nodiode_d1
+
+test mirror-nodiode-name-bits {bits without a base} -body {
+    mirror_name {bits 2 diode 0}
+} -result mirror_nlvt_w1p00_l0p50_nf4_b2_nodiode_d1
+
+test mirror-nodiode-ports-base {the base segment and the gate} -body {
+    cuarel::mirror::ports [cuarel::mirror::check {bits 0 base 8 diode 0}]
+} -result {DBASE G S B}
+
+test mirror-nodiode-ports-bits {two bits and the gate} -body {
+    cuarel::mirror::ports [cuarel::mirror::check {bits 2 diode 0}]
+} -result {D0 D1 G S B}
+
+test mirror-nodiode-spice-ports {the subcircuit lists G after the segments} -body {
+    lindex [split [cuarel::mirror::spice {bits 1 base 2 diode 0}] \n] 0
+} -result {.subckt mirror_nlvt_w1p00_l0p50_nf4_b1_base2_nodiode_d1 D0 DBASE G S B}
+
+test mirror-nodiode-bad-diode {diode 2} -body {
+    mirror_refused mirror-nodiode-bad-diode {diode 2}
+} -result {mirror: diode must be 0 or 1 (got 2)}
+
+test mirror-nodiode-bad-empty {no diode, no bits and no base} -body {
+    mirror_refused mirror-nodiode-bad-empty {bits 0 base 0 diode 0}
+} -result {mirror: a row without a diode needs bits or a base segment}
+
+test mirror-nodiode-bad-bits {no bits beside a diode, even with a base} -body {
+    mirror_refused mirror-nodiode-bad-bits {bits 0 base 8 diode 1}
+} -result {mirror: bits must be 1 to 16 (got 0)}
+
+test mirror-nodiode-limit-row {exactly one full row} -body {
+    mirror_name {bits 0 base 20 nf 4 diode 0}
+} -result mirror_nlvt_w1p00_l0p50_nf4_b0_base20_nodiode_d1
+
+test mirror-nodiode-bad-row {four fingers past the row} -body {
+    mirror_refused mirror-nodiode-bad-row {bits 0 base 21 nf 4 diode 0}
+} -result {mirror: 0 bits with base 21 and nf 4 need 84 fingers, more than the 80 of one row}
+
+test mirror-nodiode-pattern {counts, symmetry and centroids without a diode} -body {
+    lmap params $mirror_nodiodes {mirror_pattern_faults $params}
+} -result [lrepeat [llength $mirror_nodiodes] {}]
+
+test mirror-nodiode-spice {device counts, every active gate on G, without m=} -body {
+    lmap params $mirror_nodiodes {mirror_spice_faults $params}
+} -result [lrepeat [llength $mirror_nodiodes] {}]
+
+test mirror-nodiode-fingers {dummies at both row ends, every active finger on G} -body {
+    set p [cuarel::mirror::check {bits 0 base 2 diode 0 nd 2}]
+    set expected [lrepeat 2 {dummy S S S}]
+    lappend expected {*}[lrepeat 8 {active DBASE G S}] {*}[lrepeat 2 {dummy S S S}]
+    expr {[cuarel::mirror::fingers $p] eq $expected}
+} -result 1
+
+test mirror-nodiode-draw-ports {the saved cell has its ports in order} -constraints magic -body {
+    set folder [mirror_folder mirror-nodiode-draw-ports]
+    set name [cuarel::mirror::draw {device nfet_01v8_lvt w 0.42 l 0.15 nf 4 bits 0 base 2 diode 0 nd 1} $folder]
+    list $name [mirror_ports_of [file join $folder $name.mag]]
+} -cleanup {
+    file delete -force [file join $root build test mirror-nodiode-draw-ports]
+} -result {mirror_nlvt_w0p42_l0p15_nf4_b0_base2_nodiode_d1 {DBASE G S B}}
 
 cleanupTests
