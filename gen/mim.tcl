@@ -4,9 +4,9 @@
 # Each unit is a capm plate on its own metal3 bottom plate, and the bottom plates are joined
 # by narrow metal3 links into BOT. Each top plate is covered by metal4 through mimcc. Rows of
 # units belong to one group each. The top plates of a row are bridged in metal4 to each other
-# and to the A bus at the left edge or the B bus at the right edge, so no wire of one group
-# runs beside a plate of the other. Dummy top plates are taken down to the bottom plate
-# through via3.
+# and to the A bus at the left edge or the B bus at the right edge. Each bus ends at the
+# bridges of its own outer rows. Dummy top plates are taken down to the bottom plate through
+# via3.
 
 source [file join [file dirname [info script]] rules.tcl]
 source [file join [file dirname [info script]] geom.tcl]
@@ -147,7 +147,8 @@ proc cuarel::mim::spice {params} {
 # Unit (c, r) has its capm plate from (x(c), r py) to (x(c) + w, r py + l). Plates stand far
 # enough apart for their bottom plates to be separate, so little metal3 lies under the top
 # plate wiring. Each bus runs in an aisle between the first or last active column and the
-# dummy column or the edge of the array.
+# dummy column or the edge of the array. The bottom plates of a row are linked only in the
+# outer rows, away from the bridges above them.
 proc cuarel::mim::draw {params {folder .}} {
     set p [check $params]
     set name [dict get $p name]
@@ -161,8 +162,13 @@ proc cuarel::mim::draw {params {folder .}} {
 
     set margin [cuarel::rules::get capm.3]
     set gap [expr {[cuarel::rules::get capm.2b] + 2 * $margin}]
-    set clear [expr {2 * [cuarel::rules::get met4.5b]}]
     set bus [cuarel::geom::units 0.4]
+
+    # A bus passes plates of the other group and, with the ring, the dummy pads on BOT, and
+    # that coupling adds in full to its group's value. The buses therefore stand well beyond
+    # the 0.4 um of met4.5b, and further from the dummies, which face them on every row.
+    set clear [cuarel::geom::units 1.6]
+    set outer [cuarel::geom::units 2.4]
     set link [cuarel::geom::units 0.5]
     set bridge [cuarel::geom::units 0.5]
     set py [expr {$l + $gap}]
@@ -175,9 +181,9 @@ proc cuarel::mim::draw {params {folder .}} {
     set tie [expr {$via_far + [cuarel::rules::get met4.3] + 3}]
     set mimcc_inset [expr {[cuarel::rules::get capm.4] - $cut_inset + 4}]
 
-    set aisle [expr {2 * $clear + $bus}]
+    set aisle [expr {$outer + $bus + $clear}]
     set xs {}
-    set x [expr {$nd ? 0 : $aisle}]
+    set x [expr {$nd ? 0 : $bus + $clear}]
     for {set c 0} {$c < $columns} {incr c} {
         if {$nd && ($c == 1 || $c == $columns - 1)} {
             set x [expr {$x - $gap + $aisle}]
@@ -197,6 +203,7 @@ proc cuarel::mim::draw {params {folder .}} {
 
     # ROWS AND BUSES: the pads of a row are bridged to each other and to their group's bus
     set active {}
+    set bridges {A {} B {}}
     set vias {}
     set r 0
     foreach line $lines {
@@ -205,6 +212,9 @@ proc cuarel::mim::draw {params {folder .}} {
         set ym [expr {($y1 + $y2) / 2}]
         set b1 [expr {$ym - $bridge / 2}]
         set b2 [expr {$b1 + $bridge}]
+        if {$line in {A B}} {
+            dict lappend bridges $line $b1 $b2
+        }
         switch $line {
             A {rect m4 [lindex $bus_a 1] $b1 $active_left $b2}
             B {rect m4 $active_right $b1 [lindex $bus_b 0] $b2}
@@ -212,7 +222,11 @@ proc cuarel::mim::draw {params {folder .}} {
         for {set c $nd} {$c < $nd + $nx - 1 && $line ne "D"} {incr c} {
             set x1 [expr {[lindex $xs $c] + $w}]
             rect m4 $x1 $b1 [expr {$x1 + $gap}] $b2
-            rect m3 $x1 [expr {$ym - $link / 2}] [expr {$x1 + $gap}] [expr {$ym + $link / 2}]
+            if {$r == 0} {
+                rect m3 $x1 [expr {$y1 - $margin}] [expr {$x1 + $gap}] [expr {$y1 - $margin + $link}]
+            } elseif {$r == $height - 1} {
+                rect m3 $x1 [expr {$y2 + $margin - $link}] [expr {$x1 + $gap}] [expr {$y2 + $margin}]
+            }
         }
         if {$line in {A B}} {
             lappend active $y1 $y2
@@ -220,8 +234,11 @@ proc cuarel::mim::draw {params {folder .}} {
         incr r
     }
     set span [list [tcl::mathfunc::min {*}$active] [tcl::mathfunc::max {*}$active]]
-    rect m4 [lindex $bus_a 0] [lindex $span 0] [lindex $bus_a 1] [lindex $span 1]
-    rect m4 [lindex $bus_b 0] [lindex $span 0] [lindex $bus_b 1] [lindex $span 1]
+    foreach group {A B} range [list $bus_a $bus_b] {
+        set ends [dict get $bridges $group]
+        rect m4 [lindex $range 0] [tcl::mathfunc::min {*}$ends] \
+            [lindex $range 1] [tcl::mathfunc::max {*}$ends]
+    }
 
     # PLATES, PADS AND RING TIES
     set plates {}

@@ -526,4 +526,73 @@ test mim-4.4 {the cell spans at least its grid of plates} -constraints magic -bo
     file delete -force [file join $root build test mim-4.4]
 } -result {1 1}
 
+# Rectangles of one layer of a saved cell that overlap the box, edges not counted
+proc mim_rects_in {path layer x1 y1 x2 y2} {
+    set file [open $path]
+    set found {}
+    set current ""
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> current]} continue
+        if {[lindex $line 0] ne "rect" || $current ne $layer} continue
+        lassign [lrange $line 1 4] left bottom right top
+        if {$left < $x2 && $right > $x1 && $bottom < $y2 && $top > $y1} {
+            lappend found [lrange $line 1 4]
+        }
+    }
+    close $file
+    return $found
+}
+
+# BUSES AND LINKS
+
+# A single column of 4 um units without a ring. The A bus runs from x 0 to 0.4 um, the plates
+# from 2 to 6 um and the B bus from 7.6 um. Rows stand 5.48 um apart, with A in rows 1, 2, 4
+# and 7 and a bridge 0.5 um high at mid-row.
+test mim-5.1 {each bus ends at the bridges of its own outer rows} -constraints magic -body {
+    set folder [mim_folder mim-5.1]
+    set name [cuarel::mim::draw {w 4 l 4 nx 1 ny 8 nd 0} $folder]
+    set path [file join $folder $name.mag]
+    set a_from [expr {1096 + 350}]
+    set a_to [expr {7 * 1096 + 450}]
+    set b_from 350
+    set b_to [expr {6 * 1096 + 450}]
+    list [llength [mim_rects_in $path metal4 0 -1000 80 $a_from]] \
+        [llength [mim_rects_in $path metal4 0 $a_to 80 10000]] \
+        [expr {[llength [mim_rects_in $path metal4 0 $a_from 80 $a_to]] > 0}] \
+        [llength [mim_rects_in $path metal4 1200 -1000 1600 $b_from]] \
+        [llength [mim_rects_in $path metal4 1200 $b_to 1600 10000]] \
+        [expr {[llength [mim_rects_in $path metal4 1520 $b_from 1600 $b_to]] > 0}]
+} -cleanup {
+    file delete -force [file join $root build test mim-5.1]
+} -result {0 0 1 0 0 1}
+
+# With the ring, the dummy column ends at 4 um and the active column starts at 8.4 um. Active
+# row 3, a B row, spans 21.92 to 25.92 um.
+test mim-5.2 {the A bus stands 1.6 um from the plates and 2.4 um from the dummies} -constraints magic -body {
+    set folder [mim_folder mim-5.2]
+    set name [cuarel::mim::draw {w 4 l 4 nx 1 ny 8 nd 1} $folder]
+    set path [file join $folder $name.mag]
+    set rects [mim_rects_in $path metal4 800 4384 1680 5184]
+    lsort -unique [lmap rect $rects {list [lindex $rect 0] [lindex $rect 2]}]
+} -cleanup {
+    file delete -force [file join $root build test mim-5.2]
+} -result {{1280 1360}}
+
+# Two columns of 2 um units. The gap between the bottom plates of a row runs from 4.14 to
+# 5.34 um, and rows stand 3.48 um apart.
+test mim-5.3 {bottom plates are linked in the outer rows, never under a bridge} -constraints magic -body {
+    set folder [mim_folder mim-5.3]
+    set name [cuarel::mim::draw {w 2 l 2 nx 2 ny 8 nd 0} $folder]
+    set path [file join $folder $name.mag]
+    set links {}
+    for {set r 0} {$r < 8} {incr r} {
+        set y [expr {$r * 696}]
+        lappend links [llength [mim_rects_in $path metal3 828 [expr {$y - 28}] 1068 [expr {$y + 428}]]]
+    }
+    set bridges [mim_rects_in $path metal4 828 [expr {3 * 696 + 150}] 1068 [expr {3 * 696 + 250}]]
+    list [lmap count $links {expr {$count > 0}}] [llength $bridges]
+} -cleanup {
+    file delete -force [file join $root build test mim-5.3]
+} -result {{1 0 0 0 0 0 0 1} 1}
+
 cleanupTests

@@ -8,4 +8,8 @@ set mims {
     {w 30 l 30 nx 1 ny 8 nd 0}
     {w 2  l 2  nx 8 ny 8 nd 1}
     {w 8  l 8  nx 4 ny 8 nd 0}
+    {w 3.3 l 3.3 nx 2 ny 8 nd 1}
+    {w 4  l 4  nx 1 ny 8 nd 1}
+    {w 5  l 5  nx 1 ny 8 nd 1}
+    {w 4  l 4  nx 2 ny 16 nd 1}
 }

@@ -15,6 +15,7 @@ The figures come from these runs, all made on 2026-12-24 with signoff 1.6c:
 | S | `signoff run signoff/prims.toml` | corners tt, ss (high R and C) and ff (low R and C) at 1.4 V and 27 C, on Magic's extraction of every swept instance |
 | M | `make mim-value` on run S | the stand-in for the MiM value row |
 | X | `make crossings` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C, at 1.4 V and 27 C unless given; the MiM stand-in on these runs |
+| P | `signoff sim signoff/prims.toml mim --samples 0 --out build/mim_before`, then `analysis/mim_value.py` on its runs as `make mim-value` calls it | the MiM arrays of this sweep at tt, ss and ff, drawn by `gen/mim.tcl` of commit cea6693, before the MiM buses were trimmed |
 
 The pictures are drawn by `doc/render.py` (`make pictures`) from the GDS that `make views`
 writes. A parameter's typical value is the generator's default. A dash means that the
@@ -104,8 +105,8 @@ The 5 um wide array is set by the drop along its source wiring. No other array e
 
 ![mim_m3_w8p00_l8p00_2x8_d1](img/mim_m3_w8p00_l8p00_2x8_d1.png)
 
-`mim_m3_w8p00_l8p00_2x8_d1`, eight 8 um units a group with a dummy ring, 1127 fF a group at
-tt, 3677 um2 (run S).
+`mim_m3_w8p00_l8p00_2x8_d1`, eight 8 um units a group with a dummy ring, 1122 fF a group at
+tt, 4132 um2 (run S).
 
 | Parameter | Min | Typical | Max | Note |
 |---|---|---|---|---|
@@ -121,7 +122,7 @@ tt, 3677 um2 (run S).
 | TB | met4 | top plates of group B |
 | BOT | met3 | bottom plates of every unit and the dummies |
 
-`mim.match_error_pct` is |C(A) / C(B) - 1| (limit 0.5 %). It reads 0 on every one of the 7
+`mim.match_error_pct` is |C(A) / C(B) - 1| (limit 0.5 %). It reads 0 on every one of the 11
 swept arrays at tt, ss and ff (run S) and at the four crossings (run X), because a half turn
 of each array maps the wiring of A onto that of B.
 
@@ -132,28 +133,44 @@ as a `tool:` row, and the stand-in (run M) takes that term out. The worst array:
 
 | Corner | signoff | Stand-in | Instance | Run |
 |---|---|---|---|---|
-| tt | 14.99 % | 11.36 % | mim_m3_w2p00_l2p00_1x8_d0 | S, M |
-| ss | 12.33 % | 9.34 % | mim_m3_w2p00_l2p00_1x8_d0 | S, M |
-| ff | 18.44 % | 13.97 % | mim_m3_w2p00_l2p00_1x8_d0 | S, M |
-| ss, -40 C | 12.33 % | 9.34 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
-| ff, 125 C, 1.33 V | 18.44 % | 13.97 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
-| ss, low R and C | 18.44 % | 13.97 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
-| ff, high R and C | 12.33 % | 9.34 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
-
-The worst array of 3 um units and more in the stand-in:
-
-| Corner | Stand-in | Instance | Run |
-|---|---|---|---|
-| tt | 3.62 % | mim_m3_w3p00_l6p00_3x8_d1 | M |
-| ss | 3.10 % | mim_m3_w3p00_l6p00_3x8_d1 | M |
-| ff | 4.26 % | mim_m3_w3p00_l6p00_3x8_d1 | M |
-| ss, -40 C and ff, high R and C | 3.10 % | mim_m3_w3p00_l6p00_3x8_d1 | X |
-| ff, 125 C, 1.33 V and ss, low R and C | 4.26 % | mim_m3_w3p00_l6p00_3x8_d1 | X |
+| tt | 13.24 % | 9.61 % | mim_m3_w2p00_l2p00_1x8_d0 | S, M |
+| ss | 10.89 % | 7.90 % | mim_m3_w2p00_l2p00_1x8_d0 | S, M |
+| ff | 16.29 % | 11.81 % | mim_m3_w2p00_l2p00_1x8_d0 | S, M |
+| ss, -40 C | 10.89 % | 7.90 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
+| ff, 125 C, 1.33 V | 16.29 % | 11.81 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
+| ss, low R and C | 16.29 % | 11.81 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
+| ff, high R and C | 10.89 % | 7.90 % | mim_m3_w2p00_l2p00_1x8_d0 | X |
 
 The kit's MiM model depends on the capacitance corner alone, so each crossing repeats the
-corner with the same capacitance. The two arrays of 2 um units stay over 5 % in the stand-in
-too. They are listed misses, because a bare 2 um unit with no wiring already reads 4.95 %
-at ff. Arrays for a given value should use units of 3 um or more.
+corner with the same capacitance, and ff is the worst corner of every array. The stand-in
+by unit and shape:
+
+| Instance | Unit (um) | Columns | Ring | tt | ss | ff | Run |
+|---|---|---|---|---|---|---|---|
+| mim_m3_w2p00_l2p00_1x8_d0 | 2 | 1 | no | 9.61 % | 7.90 % | 11.81 %, miss | M |
+| mim_m3_w2p00_l2p00_8x8_d1 | 2 | 8 | yes | 5.51 % | 4.53 % | 6.78 %, miss | M |
+| mim_m3_w3p00_l6p00_3x8_d1 | 3 by 6 | 3 | yes | 2.74 % | 2.35 % | 3.22 % | M |
+| mim_m3_w3p30_l3p30_2x8_d1 | 3.3 | 2 | yes | 4.08 % | 3.47 % | 4.85 % | M |
+| mim_m3_w4p00_l4p00_1x8_d1 | 4 | 1 | yes | 4.40 % | 3.77 % | 5.18 %, miss | M |
+| mim_m3_w4p00_l4p00_2x16_d1 | 4 | 2 | yes | 3.39 % | 2.91 % | 3.99 % | M |
+| mim_m3_w5p00_l5p00_1x8_d1 | 5 | 1 | yes | 3.43 % | 2.97 % | 4.00 % | M |
+| mim_m3_w5p00_l5p00_2x8_d1 | 5 | 2 | yes | 2.52 % | 2.18 % | 2.94 % | M |
+| mim_m3_w8p00_l8p00_2x8_d1 | 8 | 2 | yes | 1.51 % | 1.32 % | 1.73 % | M |
+| mim_m3_w8p00_l8p00_4x8_d0 | 8 | 4 | no | 1.20 % | 1.05 % | 1.38 % | M |
+| mim_m3_w30p00_l30p00_1x8_d0 | 30 | 1 | no | 0.49 % | 0.44 % | 0.55 % | M |
+
+In run M, units of 3.3 um and more meet 5 % at every corner on two or more columns, and so
+does the 3 by 6 um unit on three columns. In a single column every unit stands at both ends
+of its row, with a bridge of its own and the other group's bus beside it. The column of 5 um
+units meets the limit, but the column of 4 um units does not. The two arrays of 2 um units
+stay over 5 % on both swept shapes, because a bare 2 um unit with no wiring already reads
+4.95 % at ff (`tests/test_mim_extraction.py`). These three arrays are listed misses. Arrays
+for a given value should use units of 3.3 um or more on two or more columns, or of 5 um or
+more in a single column.
+
+Before the buses were trimmed and moved away from the plates (run P), the 3.3 um units read
+6.23 % at ff, the columns of 4 and 5 um units 7.42 % and 5.78 %, and the 16-row array
+5.001 %. `doc/mim.rst` describes the cause and the repair.
 
 ## Guard ring
 
@@ -185,6 +202,6 @@ fault `cut_ring` is caught by it.
 - `prims:spec:mim_value`: the metal4-over-capm coupling described above.
   `analysis/mim_value.py` stands in.
 
-The stand-in lists two misses, `mim_m3_w2p00_l2p00_1x8_d0` and `mim_m3_w2p00_l2p00_8x8_d1`,
-with their analysis and best figures. All three planted faults (`cut_ring`,
-`mirror_single_via`, `mim_b_rows_filled`) are caught.
+The stand-in lists three misses, `mim_m3_w2p00_l2p00_1x8_d0`, `mim_m3_w2p00_l2p00_8x8_d1`
+and `mim_m3_w4p00_l4p00_1x8_d1`, with their analysis and best figures. All three planted
+faults (`cut_ring`, `mirror_single_via`, `mim_b_rows_filled`) are caught.
