@@ -5,7 +5,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims taco rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study clean
+.PHONY: all prims taco ota-report rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study crossings-taco clean
 
 all: prims taco
 
@@ -44,6 +44,13 @@ prims: rules
 taco: views
 	signoff run signoff/taco.toml
 
+# The OTA benches on the generated schematics, against the extraction of the last `make taco`
+OTA := build/ota
+ota-report: views
+	signoff sim signoff/taco.toml ota headroom --samples 0 --schematic --out $(OTA)/schematic
+	$(PYTHON) -m analysis.ota --report $(OTA)/schematic build/signoff/taco > $(OTA)/report.md
+	cat $(OTA)/report.md
+
 # Stands in for the mim_value row (see signoff/pending); reads the last `make prims`.
 mim-value:
 	$(PYTHON) analysis/mim_value.py build/signoff/prims/spec/mim build/gds \
@@ -74,7 +81,7 @@ test:
 PICTURES := pair_cc_nlvt_w2p00_l0p50_nf4_d1 mirror_nlvt_w1p00_l0p50_nf4_b4_d1 \
 	mim_m3_w8p00_l8p00_2x8_d1 ring_p_w6p00_h2p50
 pictures: views
-	$(PYTHON) doc/render.py doc/img $(PICTURES:%=build/gds/%.gds)
+	$(PYTHON) doc/render.py doc/img $(PICTURES:%=build/gds/%.gds) build/blocks/cuarel_ota1.gds
 
 clean:
 	rm -rf build
@@ -107,6 +114,17 @@ crossings-study:
 	for corner in $(CROSSINGS) ss_cold_200mvpp; do \
 		signoff sim analysis/crossings_sizing.toml ota_ac headroom osc --samples 0 --schematic \
 			--corner $$corner --out build/crossings_study/$$corner; \
+		code=$$?; [ $$code -le 1 ] || exit $$code; [ $$code -eq 0 ] || status=1; \
+	done; \
+	exit $$status
+
+# The OTA benches on the extracted cells beyond the corners, once outside CI; a missed row is
+# kept in the log and fails the target at the end.
+crossings-taco: views
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim analysis/crossings_taco.toml ota headroom --samples 0 --corner $$corner \
+			--out build/crossings_taco/$$corner; \
 		code=$$?; [ $$code -le 1 ] || exit $$code; [ $$code -eq 0 ] || status=1; \
 	done; \
 	exit $$status

@@ -66,7 +66,7 @@ def need(values, name, where):
 
 
 def eq4_inputs(values, end, where="ota_ac"):
-    """Equation (4) terms from the held network and OTA4 alone (benches/ota_ac.sp)."""
+    """Equation (4) terms from the held network and OTA4 alone (benches/ota.sp)."""
     def get(name):
         return need(values, f"{name}_{end}", where)
 
@@ -179,7 +179,7 @@ def table(head, lines):
 
 def report(rows, checks, ota_ac, headroom, large, halfw):
     parts = []
-    parts.append("## OTA figures (benches/ota_ac.sp)\n")
+    parts.append("## OTA figures (benches/ota.sp)\n")
     head = ["corner", "end", "OTA", "gm uS", "G uS", "gain", "w/2pi MHz", "Cin fF", "Cout fF",
             "Vos mV", "Idd uA"]
     lines = []

@@ -7,11 +7,11 @@
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Ib 0 nb {ictrl_max}
-XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=64
+XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W={bias_w} L=0.5 nf={bias_nf} m={bias_m}
 
-X1 cm n2 n1 nb vdd 0 sizing_ota1
-X2 n1 cm n2 nb vdd 0 sizing_ota2
-X4 cm n1 n1 nb vdd 0 sizing_ota4
+X1 cm n2 n1 nb vdd 0 cuarel_ota1
+X2 n1 cm n2 nb vdd 0 cuarel_ota2
+X4 cm n1 n1 nb vdd 0 cuarel_ota4
 XC n1 n2 0 mim_m3_w8p00_l8p00_2x8_d1
 CL1 n1 0 {cload}
 CL2 n2 0 {cload}

@@ -10,12 +10,12 @@
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Ib 0 nb {ictrl_max}
-XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=64
+XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W={bias_w} L=0.5 nf={bias_nf} m={bias_m}
 
 * FREE NETWORK: its operating point centres every swing on the node's own voltage
-XN1 cm n2 n1 nb vdd 0 sizing_ota1
-XN2 n1 cm n2 nb vdd 0 sizing_ota2
-XN4 cm n1 n1 nb vdd 0 sizing_ota4
+XN1 cm n2 n1 nb vdd 0 cuarel_ota1
+XN2 n1 cm n2 nb vdd 0 cuarel_ota2
+XN4 cm n1 n1 nb vdd 0 cuarel_ota4
 XNC n1 n2 0 mim_m3_w8p00_l8p00_2x8_d1
 CN1 n1 0 {cload}
 CN2 n2 0 {cload}
@@ -29,16 +29,16 @@ Vout osw 0 0
 * OTA1: INN is v2, OUT is v1
 E1 i1 c2 sw 0 1
 Eo1 o1 c1 osw 0 1
-XA1 cm i1 o1 nb vdd 0 sizing_ota1
+XA1 cm i1 o1 nb vdd 0 cuarel_ota1
 
 * OTA2: INP is v1, OUT is v2
 E2 i2 c1 sw 0 1
 Eo2 o2 c2 osw 0 1
-XA2 i2 cm o2 nb vdd 0 sizing_ota2
+XA2 i2 cm o2 nb vdd 0 cuarel_ota2
 
 * OTA4: INN and OUT are both v1
 E4 i4 c1 sw 0 1
-XA4 cm i4 i4 nb vdd 0 sizing_ota4
+XA4 cm i4 i4 nb vdd 0 cuarel_ota4
 
 .control
 save v(n1) v(n2)

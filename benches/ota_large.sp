@@ -9,12 +9,12 @@
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Ib 0 nb {ictrl_max}
-XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=64
+XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W={bias_w} L=0.5 nf={bias_nf} m={bias_m}
 
 * INP swings about VCM, OUT is held at VCM
 Vin in cm dc 0 sin(0 1m 40e6)
 Vo out cm dc 0
-X2 in cm out nb vdd 0 sizing_ota2
+X2 in cm out nb vdd 0 cuarel_ota2
 
 .control
 set specwindow = none

@@ -29,14 +29,14 @@ namespace eval cuarel::ota {
     variable pair_gap 80            ;# tail rings to pair ring
     variable load_gap 160           ;# pair ring to load n-well
 
-    # Primitives drawn in this session: name -> survey
+    # Primitives drawn in this session: folder/name -> survey
     variable drawn {}
 }
 
 proc cuarel::ota::defaults {} {
     return {
         pair_device nfet_01v8_lvt pair_w 3.75 pair_l 0.35 pair_nf 8
-        load_device pfet_01v8 load_w 4.75 load_l 0.2 load_nf 16
+        load_device pfet_01v8 load_w 4 load_l 0.175 load_nf 16
         tail_device nfet_01v8_lvt tail_w 0.42 tail_l 0.5 tail_nf 4 tail_units 64 row_units 8
         k 1 nd 1
     }
@@ -100,6 +100,7 @@ proc cuarel::ota::check {params} {
     dict for {part sub} [parts $p] {
         set generator [expr {$part eq "pair" ? "pair" : "mirror"}]
         if {[catch {cuarel::${generator}::check $sub} message]} {
+            regsub {^[a-z]+: } $message {} message
             error "ota: $part: $message"
         }
     }
@@ -192,14 +193,15 @@ proc cuarel::ota::draw {params {folder .}} {
         set generator [expr {$part eq "pair" ? "pair" : "mirror"}]
         set sub [dict get $parts $part]
         set cell [dict get [cuarel::${generator}::check $sub] name]
-        # A primitive that two OTAs share is drawn once; drawing it again would change the cell
-        # under the OTA placed first.
-        if {![dict exists $drawn $cell]} {
+        # A primitive that two OTAs share is drawn once a folder; drawing it again would change
+        # the cell under the OTA placed first.
+        set key [file join $folder $cell]
+        if {![dict exists $drawn $key]} {
             cuarel::${generator}::draw $sub $folder
-            dict set drawn $cell [survey $cell $ports]
+            dict set drawn $key [survey $cell $ports]
         }
         dict set cells $part $cell
-        dict set info $part [dict get $drawn $cell]
+        dict set info $part [dict get $drawn $key]
     }
 
     cuarel::geom::open_cell $name

@@ -88,6 +88,9 @@ proc cuarel::geom::open_cell {name} {
     ::magic::box values -1000000 -1000000 1000000 1000000
     ::magic::erase *
     ::magic::erase labels
+    ::magic::select area
+    ::magic::delete
+    ::magic::select clear
 }
 
 # VIAS

@@ -23,6 +23,7 @@ step tcltest make --no-print-directory unit-tcl
 step pytest make --no-print-directory unit-py
 step rules make --no-print-directory rules
 step signoff-prims signoff run signoff/prims.toml
+step signoff-taco signoff run signoff/taco.toml
 step mim-value make --no-print-directory mim-value PYTHON="${PYTHON:-python3}"
 step study make --no-print-directory study PYTHON="${PYTHON:-python3}"
 

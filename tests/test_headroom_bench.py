@@ -54,11 +54,11 @@ def hand(printed, tmp_path_factory):
 .include {CELLS[1]}
 Vdd vdd 0 {CORNER['vdd']}
 Ib 0 nb {PARAMS['ictrl_max']}
-XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=64
+XB nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt W={PARAMS['bias_w']} L=0.5 nf={PARAMS['bias_nf']} m={PARAMS['bias_m']}
 Vp inp 0 {v1 + SWING:.9g}
 Vn inn 0 {PARAMS['vcm']}
 Vo out 0 {v2:.9g}
-X2 inp inn out nb vdd 0 sizing_ota2
+X2 inp inn out nb vdd 0 cuarel_ota2
 .control
 op
 echo "point input_top"

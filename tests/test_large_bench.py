@@ -29,7 +29,7 @@ def stand_in(shape):
     current = {"tanh": f"{imax}*tanh({gm}*v(INP,INN)/{imax})",
                "linear": f"{gm}*v(INP,INN)",
                "square": f"{imax}*tanh({gm}*v(INP,INN)/{imax})+{square}*v(INP,INN)*v(INP,INN)"}
-    lines = study_cells() + [".subckt sizing_ota2 INP INN OUT NB VDD VSS"]
+    lines = study_cells() + [".subckt cuarel_ota2 INP INN OUT NB VDD VSS"]
     if shape == "pole":
         lines += [f"BX VSS X i={current['tanh']}",
                   f"RX X VSS {POLE_OHMS:g}",

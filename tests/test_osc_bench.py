@@ -23,11 +23,11 @@ TRIAL_FARADS = 1.2e-12
 # Terms as (ICTRL_min, ICTRL_max). The pole rate follows the bias, which holds W0/w near 0.05
 # and b/W0 near 0.064 at both ends.
 OTAS = {
-    "sizing_ota1": {"gm": (206e-6, 1170e-6), "g": (0.69e-6, 3.9e-6), "imax": (21e-6, 175e-6),
+    "cuarel_ota1": {"gm": (206e-6, 1170e-6), "g": (0.69e-6, 3.9e-6), "imax": (21e-6, 175e-6),
                     "pole_hz": (600e6, 3400e6), "cinp": 30e-15, "cinn": 35e-15, "cout": 55e-15},
-    "sizing_ota2": {"gm": (196e-6, 1110e-6), "g": (0.74e-6, 4.2e-6), "imax": (20e-6, 166e-6),
+    "cuarel_ota2": {"gm": (196e-6, 1110e-6), "g": (0.74e-6, 4.2e-6), "imax": (20e-6, 166e-6),
                     "pole_hz": (545e6, 3090e6), "cinp": 40e-15, "cinn": 25e-15, "cout": 50e-15},
-    "sizing_ota4": {"gm": (4.1e-6, 23e-6), "g": (0.64e-6, 3.7e-6), "imax": (0.4e-6, 3.5e-6),
+    "cuarel_ota4": {"gm": (4.1e-6, 23e-6), "g": (0.64e-6, 3.7e-6), "imax": (0.4e-6, 3.5e-6),
                     "pole_hz": (670e6, 3800e6), "cinp": 15e-15, "cinn": 20e-15, "cout": 45e-15},
 }
 
@@ -64,7 +64,7 @@ def ota(name, terms, sense):
 def stand_in(ota2_sense="INP,INN"):
     lines = study_cells(MIM)
     for name, terms in OTAS.items():
-        lines += ota(name, terms, ota2_sense if name == "sizing_ota2" else "INP,INN")
+        lines += ota(name, terms, ota2_sense if name == "cuarel_ota2" else "INP,INN")
     return "\n".join(lines) + "\n"
 
 
@@ -72,7 +72,7 @@ def stand_in(ota2_sense="INP,INN"):
 
 def eq4_terms(end):
     index = ENDS.index(end)
-    one, two, four = (OTAS[f"sizing_ota{number}"] for number in (1, 2, 4))
+    one, two, four = (OTAS[f"cuarel_ota{number}"] for number in (1, 2, 4))
     cload = CORNER["cload"]
     return {
         "gm1": one["gm"][index], "gm2": two["gm"][index], "gm4": four["gm"][index],
@@ -112,7 +112,7 @@ def describing(x):
 def clipped(end):
     index = ENDS.index(end)
     terms = eq4_terms(end)
-    imax = {number: OTAS[f"sizing_ota{number}"]["imax"][index] for number in (1, 2, 4)}
+    imax = {number: OTAS[f"cuarel_ota{number}"]["imax"][index] for number in (1, 2, 4)}
 
     # OTA1 sees the v2 swing, OTA2 and OTA4 the v1 swing
     def settle(peak1):

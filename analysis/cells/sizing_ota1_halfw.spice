@@ -1,5 +1,5 @@
 * hand-written: OTA1 of the sizing study with its pair width halved (doc/sizing.md)
-.subckt sizing_ota1 INP INN OUT NB VDD VSS
+.subckt cuarel_ota1 INP INN OUT NB VDD VSS
 XP D INP S VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.35 nf=8 ad=2.175 as=2.175 pd=2.32 ps=2.32
 XN OUT INN S VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.35 nf=8 ad=2.175 as=2.175 pd=2.32 ps=2.32
 XD D D VDD VDD sky130_fd_pr__pfet_01v8 W=76 L=0.2 nf=16 ad=11.02 as=11.02 pd=4.64 ps=4.64

@@ -1,5 +1,5 @@
 * hand-written: sizing study schematic of OTA2 (doc/sizing.md)
-.subckt sizing_ota2 INP INN OUT NB VDD VSS
+.subckt cuarel_ota2 INP INN OUT NB VDD VSS
 XP D INP S VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.35 nf=8 ad=4.35 as=4.35 pd=2.32 ps=2.32
 XN OUT INN S VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.35 nf=8 ad=4.35 as=4.35 pd=2.32 ps=2.32
 XD D D VDD VDD sky130_fd_pr__pfet_01v8 W=76 L=0.2 nf=16 ad=11.02 as=11.02 pd=4.64 ps=4.64

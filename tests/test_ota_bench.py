@@ -9,7 +9,7 @@ import pytest
 from decks import STUDY_CORNER, by_bias, figures, run_deck, study_cells
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "ota_ac.sp"
+BENCH = ROOT / "benches" / "ota.sp"
 CORNER = STUDY_CORNER
 POINTS = ("lo", "p2", "p3", "p4", "hi")
 POLE_OHMS = 1e3
@@ -18,13 +18,13 @@ MIM = (960e-15, 1130e-15)           # TA, TB
 # Every term differs between the three OTAs, and gm, G and Idd differ between the ends.
 # Equation (4) on these gives b/W0 = 0.073 at ICTRL_min and 0.42 at ICTRL_max.
 OTAS = {
-    "sizing_ota1": {"gm": (210e-6, 1300e-6), "g": (0.6e-6, 13e-6), "tau": 0.30e-9,
+    "cuarel_ota1": {"gm": (210e-6, 1300e-6), "g": (0.6e-6, 13e-6), "tau": 0.30e-9,
                     "cinp": 31e-15, "cinn": 37e-15, "cout": 61e-15, "offset": 0.9e-6,
                     "idd": (25e-6, 195e-6)},
-    "sizing_ota2": {"gm": (190e-6, 1150e-6), "g": (0.45e-6, 11e-6), "tau": 0.25e-9,
+    "cuarel_ota2": {"gm": (190e-6, 1150e-6), "g": (0.45e-6, 11e-6), "tau": 0.25e-9,
                     "cinp": 43e-15, "cinn": 29e-15, "cout": 53e-15, "offset": -1.3e-6,
                     "idd": (27e-6, 205e-6)},
-    "sizing_ota4": {"gm": (2.0e-6, 80e-6), "g": (0.52e-6, 25e-6), "tau": 0.40e-9,
+    "cuarel_ota4": {"gm": (2.0e-6, 80e-6), "g": (0.52e-6, 25e-6), "tau": 0.40e-9,
                     "cinp": 23e-15, "cinn": 19e-15, "cout": 47e-15, "offset": 0.05e-6,
                     "idd": (3.1e-6, 21e-6)},
 }
@@ -78,7 +78,7 @@ def stand_in(offset_sign=1, otas=OTAS):
 # gm w/W with W = (1 + (w tau)^2)/tau.
 def stand_in_terms(point):
     omega = 2 * math.pi * probe(point)
-    one, two, four = (OTAS[f"sizing_ota{number}"] for number in (1, 2, 4))
+    one, two, four = (OTAS[f"cuarel_ota{number}"] for number in (1, 2, 4))
     cload = CORNER["cload"]
     return {
         "gm1": at(one["gm"], point), "gm2": at(two["gm"], point), "gm4": at(four["gm"], point),
@@ -95,7 +95,7 @@ def expected(offset_sign):
     result = {}
     for end in POINTS:
         terms = stand_in_terms(end)
-        offsets = {number: offset_sign * OTAS[f"sizing_ota{number}"]["offset"] for number in (1, 2, 4)}
+        offsets = {number: offset_sign * OTAS[f"cuarel_ota{number}"]["offset"] for number in (1, 2, 4)}
         loss1 = terms["g1"] + terms["g4"] + terms["gm4"]
 
         # free network operating point, about VCM
@@ -118,7 +118,7 @@ def expected(offset_sign):
 
         # OTA1 and OTA4 swing at INN and OTA2 at INP. Vos is the swing that nulls the output.
         for number, pin, sense in [(1, "cinn", -1), (2, "cinp", 1), (4, "cinn", -1)]:
-            cell = OTAS[f"sizing_ota{number}"]
+            cell = OTAS[f"cuarel_ota{number}"]
             gm = terms[f"gm{number}"]
             values[f"ota{number}_gm_us"] = gm * 1e6
             values[f"ota{number}_w_mhz"] = terms[f"w{number}"] / (2 * math.pi) / 1e6
@@ -161,7 +161,7 @@ def no_figures(stdout):
 
 
 def test_missing_cell_fails(tmp_path):
-    otas = {name: terms for name, terms in OTAS.items() if name != "sizing_ota4"}
+    otas = {name: terms for name, terms in OTAS.items() if name != "cuarel_ota4"}
     run = run_deck(BENCH, tmp_path, stand_in(otas=otas))
     assert run.returncode != 0
     assert "unknown subckt" in run.stderr
@@ -170,7 +170,7 @@ def test_missing_cell_fails(tmp_path):
 
 def test_truncated_stand_in_fails(tmp_path):
     text = stand_in()
-    middle = text.index(".subckt sizing_ota2 ")
+    middle = text.index(".subckt cuarel_ota2 ")
     run = run_deck(BENCH, tmp_path, text[:text.index("\nCOUT ", middle)])
     assert run.returncode != 0
     assert "Mismatch of .subckt ... .ends" in run.stderr

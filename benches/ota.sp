@@ -11,16 +11,16 @@ Vcm cm 0 {vcm}
 
 * BIAS: one diode per group, each as large as the OTA1 tail, so ICTRL is the tail current
 Ibn 0 nbn {ictrl_max}
-XBN nbn nbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=64
+XBN nbn nbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={bias_w} L=0.5 nf={bias_nf} m={bias_m}
 Ibh 0 nbh {ictrl_max}
-XBH nbh nbh 0 0 sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=64
+XBH nbh nbh 0 0 sky130_fd_pr__nfet_01v8_lvt W={bias_w} L=0.5 nf={bias_nf} m={bias_m}
 Ibs 0 nbs {ictrl_max}
-XBS nbs nbs 0 0 sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=64
+XBS nbs nbs 0 0 sky130_fd_pr__nfet_01v8_lvt W={bias_w} L=0.5 nf={bias_nf} m={bias_m}
 
 * FREE NETWORK: its operating point is where the held copy is biased
-XN1 cm n2 n1 nbn vdd 0 sizing_ota1
-XN2 n1 cm n2 nbn vdd 0 sizing_ota2
-XN4 cm n1 n1 nbn vdd 0 sizing_ota4
+XN1 cm n2 n1 nbn vdd 0 cuarel_ota1
+XN2 n1 cm n2 nbn vdd 0 cuarel_ota2
+XN4 cm n1 n1 nbn vdd 0 cuarel_ota4
 XNC n1 n2 0 mim_m3_w8p00_l8p00_2x8_d1
 CN1 n1 0 {cload}
 CN2 n2 0 {cload}
@@ -28,9 +28,9 @@ CN2 n2 0 {cload}
 * HELD NETWORK: the admittance matrix of both nodes
 Vh1 h1 0 dc 0.7 ac 1
 Vh2 h2 0 dc 0.7 ac 0
-XH1 cm h2 h1 nbh vdd 0 sizing_ota1
-XH2 h1 cm h2 nbh vdd 0 sizing_ota2
-XH4 cm h1 h1 nbh vdd 0 sizing_ota4
+XH1 cm h2 h1 nbh vdd 0 cuarel_ota1
+XH2 h1 cm h2 nbh vdd 0 cuarel_ota2
+XH4 cm h1 h1 nbh vdd 0 cuarel_ota4
 XHC h1 h2 0 mim_m3_w8p00_l8p00_2x8_d1
 CH1 h1 0 {cload}
 CH2 h2 0 {cload}
@@ -39,15 +39,15 @@ CH2 h2 0 {cload}
 Vd1 vd1 0 {vdd}
 Vi1 i1 cm dc 0 ac 1
 Vo1 o1 cm dc 0 ac 0
-XS1 cm i1 o1 nbs vd1 0 sizing_ota1
+XS1 cm i1 o1 nbs vd1 0 cuarel_ota1
 Vd2 vd2 0 {vdd}
 Vi2 i2 cm dc 0 ac 1
 Vo2 o2 cm dc 0 ac 0
-XS2 i2 cm o2 nbs vd2 0 sizing_ota2
+XS2 i2 cm o2 nbs vd2 0 cuarel_ota2
 Vd4 vd4 0 {vdd}
 Vi4 i4 cm dc 0 ac 1
 Vo4 o4 cm dc 0 ac 0
-XS4 cm i4 o4 nbs vd4 0 sizing_ota4
+XS4 cm i4 o4 nbs vd4 0 cuarel_ota4
 
 .control
 * Five points, log-spaced in ICTRL from ICTRL_min (lo) to ICTRL_max (hi), each probed at a

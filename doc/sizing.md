@@ -4,16 +4,18 @@ We sized the three transconductors of `cuarel_taco` on hand-written schematics b
 layout. The sizing rests on CMOS OTA-C High-Frequency Sinusoidal Oscillators, Section IV,
 equation (4), extended with the damping term of cuarel: architecture, section 4.1, and on a
 headroom study at 1.4 V. The schematics are `analysis/cells/sizing_ota1.spice`,
-`sizing_ota2.spice` and `sizing_ota4.spice`. The layout of issue "The OTA cells cuarel_ota1,
-cuarel_ota2 and cuarel_ota4" takes its sizes from here.
+`sizing_ota2.spice` and `sizing_ota4.spice`. They define their subcircuits under the names of
+the laid-out cells (`cuarel_ota1`, `cuarel_ota2`, `cuarel_ota4`), so the study's benches also
+run on those cells. The cells take their sizes from here, except the tail unit and the mirror,
+which the extracted layout moved (doc/ota.md).
 
 The figures come from these runs, all made on 2026-12-24 with signoff 1.6c and ngspice 45 on the
 schematics:
 
 | Run | Command | Conditions |
 |---|---|---|
-| S | `make study` | tt, ss (high R and C) and ff (low R and C) at 1.4 V and 27 C; benches `ota_ac`, `ota_headroom`, `osc_tran` and `ota_large`, then `python3 -m analysis.sizing build/study` |
-| H | `make study`, second step | as run S, with OTA1's pair width halved (`-D ota1=sizing_ota1_halfw`), bench `ota_ac` |
+| S | `make study` | tt, ss (high R and C) and ff (low R and C) at 1.4 V and 27 C; decks `benches/ota.sp`, `ota_headroom.sp`, `osc_tran.sp` and `ota_large.sp`, then `python3 -m analysis.sizing build/study` |
+| H | `make study`, second step | as run S, with OTA1's pair width halved (`-D ota1=sizing_ota1_halfw`), deck `benches/ota.sp` |
 | X | `make crossings-study` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C; ss at -40 C again at 200 mVpp |
 | E | `python3 -m analysis.eq4 --paper-example` | the paper's worked example |
 
@@ -63,6 +65,12 @@ another ratio, and the range then scales with it.
 The junction areas of the schematics assume a shared 0.29 um diffusion strip on each side of
 every finger. Wiring is not included, so the layout will add capacitance on both nodes and on
 the mirror nodes.
+
+Each device of the schematics is one instance with nf fingers. The kit shifts the threshold at
+ss and ff by an amount that grows as the instance's own W falls, and an extracted layout has
+one instance per finger. The study's corners therefore understate the spread of the narrow
+fingers of a layout. The tail and the bias diode share the error here, since both are
+instances of 96 um, and the laid-out cells are judged on their own fingers in doc/ota.md.
 
 ## Choices the headroom forces
 
@@ -115,7 +123,7 @@ and +352 against -63 mV.
 
 ## Small-signal figures and equation (4)
 
-`benches/ota_ac.sp` measures each OTA alone, driven at the input that swings in the oscillator
+`benches/ota.sp` measures each OTA alone, driven at the input that swings in the oscillator
 with its output held at VCM, at five points log-spaced in ICTRL from ICTRL_min to ICTRL_max
 (p2 to p4 between the ends): gm at 1 kHz, the output conductance, the effective pole w from the
 phase of gm at a probe frequency log-spaced from 40 MHz at ICTRL_min to 120 MHz at ICTRL_max,
