@@ -2,10 +2,10 @@
 over the swing, from the device lists that ngspice's show printed at each point."""
 
 import argparse
-import os
 import re
 import sys
-from pathlib import Path
+
+from analysis import sizing
 
 ENDS = ("lo", "hi")
 SWEEPS = ("input", "output")
@@ -13,6 +13,10 @@ STEPS = ("-2", "-1", "0", "1", "2")
 OTAS = {"xa1": 1, "xa2": 2, "xa4": 4}
 # A dummy has its drain and source on one net; a working finger sits well above this.
 DUMMY_VDS = 1e-3
+# A finger whose gate sits on its drain (a mirror's diode, OTA4's INN side) cannot leave
+# saturation, but once its pair steers all the current away its vds falls below the
+# vdsat that the model gives in weak inversion.
+DIODE_V = 1e-3
 
 MARKER = re.compile(r"^headroom point (\w+) (\w+) (-?\d+)\s*$")
 
@@ -28,8 +32,17 @@ def number(text, where):
         raise InputError(f"{where}: '{text}' is not a number")
 
 
+def diode(vds, vgs):
+    """Whether a finger's gate sits on its drain. Extraction may list a finger's drain and
+    source the other way round, and ngspice then prints vds below zero; the gate is then on
+    the listed source."""
+    if vds > 0:
+        return abs(vgs - vds) < DIODE_V
+    return abs(vgs) < DIODE_V
+
+
 def parse(text, where="headroom"):
-    """{(end, sweep, step): {device: (vds, vdsat)}} from a run's log."""
+    """{(end, sweep, step): {device: (vds, vdsat, vgs)}} from a run's log."""
     points = {}
     current = None
     names = None
@@ -52,14 +65,14 @@ def parse(text, where="headroom"):
         if fields[0] == "device":
             names = fields[1:]
             rows = {}
-        elif fields[0] in ("vds", "vdsat") and names is not None:
+        elif fields[0] in ("vds", "vdsat", "vgs") and names is not None:
             values = [number(value, here) for value in fields[1:]]
             if len(values) != len(names):
                 raise InputError(f"{here}: {len(values)} values for {len(names)} devices")
             rows[fields[0]] = values
-            if len(rows) == 2:
-                for name, vds, vdsat in zip(names, rows["vds"], rows["vdsat"]):
-                    points[current][name] = (vds, vdsat)
+            if len(rows) == 3:
+                for name, vds, vdsat, vgs in zip(names, rows["vds"], rows["vdsat"], rows["vgs"]):
+                    points[current][name] = (vds, vdsat, vgs)
                 names = None
     return points
 
@@ -74,13 +87,13 @@ def margins(points, where="headroom"):
                 if key not in points:
                     raise InputError(f"{where}: point {' '.join(key)} missing")
                 seen = set()
-                for name, (vds, vdsat) in points[key].items():
+                for name, (vds, vdsat, vgs) in points[key].items():
                     parts = name.split(".")
                     if len(parts) < 3 or parts[0] != "m" or parts[1] not in OTAS:
                         continue
                     ota = OTAS[parts[1]]
                     seen.add(ota)
-                    if abs(vds) < DUMMY_VDS:
+                    if abs(vds) < DUMMY_VDS or diode(vds, vgs):
                         continue
                     margin = abs(vds) - vdsat
                     if (ota, end) not in least or margin < least[(ota, end)]:
@@ -105,24 +118,17 @@ def main(argv=None):
                                      description="least vds - vdsat of each OTA from one run of benches/headroom_cells.sp")
     parser.add_argument("log", nargs="?", help="the run's log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
-    log = args.log
-    if log is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("headroom: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        log = Path(folder) / "run.log"
     try:
+        log = sizing.run_log(args.log)
         try:
-            text = Path(log).read_text()
+            text = log.read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise InputError(f"cannot read {log}: {error}")
         result = figures(margins(parse(text, str(log)), str(log)))
-    except InputError as error:
+    except (InputError, sizing.InputError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 2
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    sizing.print_figures(result)
     return 0
 
 

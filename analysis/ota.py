@@ -3,7 +3,6 @@ figures that the OTA rows of signoff/taco.toml judge."""
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -55,9 +54,9 @@ def summary(values, where="ota"):
 
 # REPORT: schematic against extraction, from two `signoff sim` folders
 
-OTA_FIGURES = (("gm_us", "gm (uS)", "{:.0f}"), ("g_us", "G (uS)", "{:.2f}"), ("w_mhz", "w/2pi (MHz)", "{:.0f}"),
+OTA_FIGURES = (("gm_us", "gm (uS)", "{:.4g}"), ("g_us", "G (uS)", "{:.3g}"), ("w_mhz", "w/2pi (MHz)", "{:.0f}"),
                ("cin_ff", "Cin (fF)", "{:.1f}"), ("cout_ff", "Cout (fF)", "{:.1f}"),
-               ("vos_mv", "Vos (mV)", "{:.1f}"), ("idd_ua", "Idd (uA)", "{:.1f}"))
+               ("vos_mv", "Vos (mV)", "{:.1f}"), ("idd_ua", "Idd (uA)", "{:.3g}"))
 
 
 def table(head, rows):
@@ -148,20 +147,13 @@ def main(argv=None):
             print(f"ota: {error}", file=sys.stderr)
             return 2
         return 0
-    log = args.log
-    if log is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("ota: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        log = Path(folder) / "run.log"
     try:
+        log = sizing.run_log(args.log)
         figures = summary(sizing.read_log(log), str(log))
     except sizing.InputError as error:
         print(f"ota: {error}", file=sys.stderr)
         return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    sizing.print_figures(figures)
     return 0
 
 

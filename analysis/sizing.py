@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -53,6 +54,22 @@ def read_log(path):
     if not values:
         raise InputError(f"{path}: no figures")
     return values
+
+
+def run_log(argument):
+    """The log named on the command line, or else the run's own log in $SIGNOFF_DIR, where
+    signoff starts a bench's post script."""
+    if argument is not None:
+        return Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise InputError("no log given and SIGNOFF_DIR is not set")
+    return Path(folder) / "run.log"
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def load(folder, bench):

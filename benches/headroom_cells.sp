@@ -82,7 +82,7 @@ foreach end lo hi
       end
       op
       echo "headroom point $end $sweepname $step"
-      show m : vds vdsat
+      show m : vds vdsat vgs
     end
     alter Vin dc = 0
     alter Vout dc = 0

@@ -36,7 +36,7 @@ namespace eval cuarel::ota {
 proc cuarel::ota::defaults {} {
     return {
         pair_device nfet_01v8_lvt pair_w 3.75 pair_l 0.35 pair_nf 8
-        load_device pfet_01v8 load_w 4 load_l 0.175 load_nf 16
+        load_device pfet_01v8 load_w 4 load_l 0.18 load_nf 16
         tail_device nfet_01v8_lvt tail_w 0.42 tail_l 0.5 tail_nf 4 tail_units 64 row_units 8
         k 1 nd 1
     }

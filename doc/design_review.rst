@@ -8,8 +8,9 @@ Every finding changed the plan, and no requirement or limit was eased. The revie
 only O6 (minor, listed here as low). The other grades are ours. Sections in the fix column
 are those of cuarel: architecture. We update a row when the part that covers it lands. The
 status below is that of release 1, closed with the pair generator, the guard rings, the
-mirror array, the MiM array and the layout rule script built, and of the sizing study of
-release 2 (equation (4), the OTA benches and the headroom study on schematics, doc/sizing.md).
+mirror array, the MiM array and the layout rule script built, and of release 2 so far: the
+sizing study (equation (4), the OTA benches and the headroom study on schematics,
+doc/sizing.md) and the OTA cells signed off on their extraction (doc/ota.md).
 No finding concerns the MiM array.
 
 A second round (Q1, Q2 and H1, at the end of the table) came from reading the plan and the
@@ -38,11 +39,14 @@ until the quad and tuning benches exist.
      - cuarel: architecture, sections 4.1 and 4.3. OTA4 is its own cell with its own tail
        segment, and gm4 = k gm1 with k of a few percent. The equation (4) analysis prints
        b/W0 and phi. The sizing aims at b/W0 of 0.05 to 0.1 and phi of at most 3 degrees.
-     - open. The sizing (doc/sizing.md, ``make study``) gives OTA4 its own schematic cell
-       with one tail unit against OTA1's 64, k = 0.016 to 0.021, and prints b/W0 of 0.056 at
-       the worst point and phi of 2.49 to 2.84 degrees at tt; ``tests/test_eq4.py`` checks
-       equation (4). The layout cells, the tuning bench (dead_points = 0) and the quad bench
-       are still to come.
+     - open. OTA4 is its own cell, ``cuarel_ota4``, from the OTA generator
+       (``blocks/ota.tcl``) with a tail of one unit against the 64 of ``cuarel_ota1``
+       (``blocks/otas.tcl``, k = 1/64). ``make taco`` signs the cells off clean in DRC, LVS
+       and RC extraction, and its OTA rows judge equation (4) on the extracted OTAs: b/W0 of
+       0.053 to 0.100 and phi of 1.85 to 3.12 degrees over five points of the range at tt, ss
+       and ff, phi at most 2.74 degrees at tt (run T of doc/ota.md). ``tests/test_eq4.py``
+       checks equation (4). The tuning bench (dead_points = 0) and the quad bench come with
+       the oscillator.
    * - O2
      - In the pattern D A B B A D, device A owns both outer drain strips beside the dummies
        and device B owns one centre strip. Their drain junction and overlap capacitances
@@ -119,10 +123,15 @@ until the quad and tuning benches exist.
        prints numbers and is counted in dead_points. Equation (4) predicts the faulted
        f_high at ss. A fault that the margin hides is listed as a miss and the margin is
        kept.
-     - open, covered when the OTA1-W-halved fault lands. Equation (4) predicts f_high =
-       139.3 MHz at ss with OTA1's pair width halved, against 156.3 MHz nominal, at small signal
-       (``make study``, doc/sizing.md), so the margin may hide the fault from
-       spec:tuning_high; that is decided on the extracted oscillator.
+     - open, covered when the OTA1-W-halved fault lands. OTA1 and OTA2 are two cells,
+       ``cuarel_ota1`` and ``cuarel_ota2``, drawn by ``blocks/ota.tcl`` from one parameter
+       list each in ``blocks/otas.tcl``. A change to OTA1's list draws its own primitives and
+       its own SPICE view and leaves OTA2's cell as it is (``tests/ota.test`` and the
+       rebuilt check of ``make taco``). Equation (4) predicts f_high = 139.3 MHz at ss with
+       OTA1's pair width halved, against 156.3 MHz nominal, on the study's schematics
+       (``make study``, doc/sizing.md). On the extracted OTAs the nominal top is 136.4 MHz at
+       ss (run T of doc/ota.md), so the margin that could hide the fault is smaller. The fault
+       is decided on the extracted oscillator.
    * - L4
      - In release 3, B = 0000 leaves no tail current (a dead point). The MSB step passes
        through 0000 or 1111, and B = 0001 puts the lowest setting far below 40 MHz, where
@@ -210,7 +219,9 @@ until the quad and tuning benches exist.
        build:r2:quad_over_range. The sizing prints phi at five points of the range at every corner
        and confirms the case: phi is largest at ICTRL_min (2.84 against 2.49 degrees at tt, 3.48
        against 2.91 at ff), and the transient of the schematic oscillator agrees within 0.15
-       degrees (``make study``, doc/sizing.md).
+       degrees (``make study``, doc/sizing.md). On the extracted OTA cells phi is largest at
+       ICTRL_max instead (2.74 against 2.18 degrees at tt, run T of doc/ota.md), so both ends
+       of the range must be measured.
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail
        margin raised VCM by half the amplitude. At 400 mVpp, VSG_p = 0.95 V, VGS_n = 0.65 V
@@ -228,3 +239,6 @@ until the quad and tuning benches exist.
        itself: at ss and ICTRL_max the old form approves the pair by 274 mV, while the sweep at
        the VCM that the old tail margin forces (0.980 V) puts it 124 mV into triode.
        ``tests/test_headroom_bench.py`` checks one point against a separate operating-point run.
+       ``benches/headroom_cells.sp`` repeats the sweep on every finger of the extracted OTA
+       cells in ``make taco`` (rows ota_headroom_low and ota_headroom_high): at least 30.4 mV
+       at ss and ICTRL_max (run T of doc/ota.md).

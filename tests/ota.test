@@ -270,6 +270,6 @@ test ota-draw-redraw {a cell drawn again with other parameters keeps only its ne
 } -cleanup {
     file delete -force [file join $root build test ota-draw-redraw-first]
     file delete -force [file join $root build test ota-draw-redraw]
-} -result {mirror_nlvt_w0p42_l0p50_nf4_b0_base2_nodiode_d1 mirror_p_w0p50_l0p175_nf4_b1_d1 pair_id_nlvt_w0p42_l0p35_nf4_d1_rp}
+} -result {mirror_nlvt_w0p42_l0p50_nf4_b0_base2_nodiode_d1 mirror_p_w0p50_l0p18_nf4_b1_d1 pair_id_nlvt_w0p42_l0p35_nf4_d1_rp}
 
 cleanupTests

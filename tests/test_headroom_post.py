@@ -18,18 +18,22 @@ BLOCK = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
       model {models}
         vds {vds}
       vdsat {vdsat}
+        vgs {vgs}
 """
+VGS = 0.55
 
 
 def listing(devices):
-    """devices: [(name, vds, vdsat)], printed three to a block."""
+    """devices: [(name, vds, vdsat) or (name, vds, vdsat, vgs)], printed three to a block."""
+    devices = [device if len(device) == 4 else (*device, VGS) for device in devices]
     text = ""
     for start in range(0, len(devices), 3):
         chunk = devices[start:start + 3]
-        text += BLOCK.format(names=" ".join(name[:20] for name, _, _ in chunk),
+        text += BLOCK.format(names=" ".join(name[:20] for name, *_ in chunk),
                              models=" ".join("x" for _ in chunk),
-                             vds=" ".join(f"{vds:.9g}" for _, vds, _ in chunk),
-                             vdsat=" ".join(f"{vdsat:.9g}" for _, _, vdsat in chunk))
+                             vds=" ".join(f"{device[1]:.9g}" for device in chunk),
+                             vdsat=" ".join(f"{device[2]:.9g}" for device in chunk),
+                             vgs=" ".join(f"{device[3]:.9g}" for device in chunk))
     return text
 
 
@@ -38,7 +42,7 @@ def fingers(margin_mv=100.0):
     result = []
     for ota in ("xa1", "xa2", "xa4"):
         result += [(f"m.{ota}.x12.msky130_fd_pr__nfet_01v8_lvt", 0.3 + margin_mv / 1e3, 0.3),
-                   (f"m.{ota}.x13.msky130_fd_pr__nfet_01v8_lvt", 2e-17, 0.04)]
+                   (f"m.{ota}.x13.msky130_fd_pr__nfet_01v8_lvt", 2e-17, 0.04, 0.0)]
     result.append(("m.xn2.x12.msky130_fd_pr__nfet_01v8_lvt", 0.01, 0.3))
     return result
 
@@ -87,6 +91,19 @@ def test_least_over_otas():
     assert figures["margin_ota2_mv_lo"] == pytest.approx(-10.0)
     assert figures["margin_ota1_mv_lo"] == pytest.approx(100.0)
     assert figures["margin_mv_lo"] == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("vds, vgs, counted", [
+    (0.0551, 0.0551, False), (0.0551, 0.0541, True),      # listed as drawn
+    (-0.0551, 0.0, False), (-0.0551, 0.0012, True),       # drain and source listed reversed
+    (-0.0551, -0.0551, True)])
+def test_diode_connected_finger_is_left_out(vds, vgs, counted):
+    # A mirror diode whose pair has steered its current away: vds = vgs below the weak-inversion
+    # vdsat. Its gate sits on its drain, so it is saturated; 1 mV off, it is an ordinary finger.
+    devices = fingers()
+    devices.append(("m.xa4.x18.msky130_fd_pr__pfet_01v8", vds, 0.0602, vgs))
+    margin = result(log({("lo", "input", "2"): devices}))["margin_ota4_mv_lo"]
+    assert margin == pytest.approx(-5.1 if counted else 100.0)
 
 
 def test_reversed_finger_counts_by_magnitude():

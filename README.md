@@ -27,11 +27,22 @@ Section IV, equation (4), with the damping b and the quadrature error phi, and
 schematic oscillator. The study, its headroom answer at 1.4 V and its figures are in
 `doc/sizing.md`.
 
+The OTA generator (`blocks/ota.tcl`) draws the oscillator's three transconductors from the
+primitives: an interdigitated nfet_01v8_lvt pair, a pfet_01v8 1:1 mirror and a tail of mirror
+rows without a diode, each in its own guard ring, wired on metal2 and metal3. It writes
+`cuarel_ota1`, `cuarel_ota2` and `cuarel_ota4` (a tail of 1/64 of OTA1's) from
+`blocks/otas.tcl`, with a flat SPICE view of each in `cells/`. `signoff/taco.toml` signs them
+off on their RC extraction, with the OTA rows that the sizing study set. The datasheet is
+`doc/ota.md`.
+
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | draws every swept instance, runs the layout rule script and `signoff run signoff/prims.toml` |
+| `make` | draws every swept instance and the OTAs, runs the layout rule script, `signoff run signoff/prims.toml` and `signoff run signoff/taco.toml` |
+| `make taco` | `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, their benches at tt, ss and ff on the extraction, and the pair spacing fault |
+| `make ota-report` | the OTA benches on the generated schematics, and tables of schematic against extraction from the last `make taco` |
+| `make crossings-taco` | the OTA benches on the extraction once beyond the corners (outside CI) |
 | `make rules` | runs the layout rule script on the GDS of every swept instance |
 | `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off, the mim_value stand-in and the sizing study, and ends with `N passed, N failed` |
 | `make cells` | copies freshly built SPICE views, the cell list and the pair, mirror and MiM testbenches over the committed ones |
@@ -43,8 +54,8 @@ schematic oscillator. The study, its headroom answer at 1.4 V and its figures ar
 | `bash .ci/run` | what CI runs: installs the Python packages, runs `make test`, prints `signoff/pending` |
 
 Generated files carry their generator in their first line. `cells/*.spice` come from
-`cuarel::pair::spice`, `cuarel::mirror::spice`, `cuarel::mim::spice` and
-`cuarel::ring::spice`; `signoff/prims.cells.toml` and the testbenches `benches/pair.sp`,
+`cuarel::pair::spice`, `cuarel::mirror::spice`, `cuarel::mim::spice`,
+`cuarel::ring::spice` and `cuarel::ota::spice`; `signoff/prims.cells.toml` and the testbenches `benches/pair.sp`,
 `benches/mirror.sp` and `benches/mim.sp` come from `gen/sweep.tcl`. The sign-off's rebuilt
 check holds each of them equal to a fresh build. The pictures in `doc/img` come from
 `doc/render.py` and name it in a PNG text chunk.
@@ -56,10 +67,11 @@ ngspice 45, KLayout, tclsh with tcltest, and the sky130A PDK in `$PDK_ROOT`. Onl
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
-Python is used for hand analysis, the layout rule script and tests, with the standard
-library, numpy and KLayout's `klayout.db` module. `.ci/run` installs pytest, klayout 0.30.12
+Python is used for hand analysis, the layout rule script, the benches' post scripts and
+tests, with the standard library, numpy and KLayout's `klayout.db` module. `.ci/run` installs pytest, klayout 0.30.12
 and numpy 2.4.6 from PyPI into `build/venv`. Every package the project uses is served by the
 machine's registries, so none was replaced.
 
 `.spiceinit` sets `ngbehavior=hsa`, which the kit's combined models need, and runs ngspice
-on one thread.
+on one thread. `signoff/taco.toml` selects ngspice's KLU solver, which finds the operating
+point of the RC-extracted OTAs several times faster than the default sparse solver.
