@@ -73,17 +73,22 @@ common-centroid pair stays at or below 0.36 %.
 | `w` (um, per finger) | 0.42 | 1 | - | swept to 5 |
 | `l` (um) | 0.15 | 0.5 | - | swept to 1 |
 | `nf` (fingers per unit) | 4 | 4 | - | a multiple of 4 |
-| `bits` | 1 | 4 | 16 | the row holds at most 80 active fingers |
+| `bits` | 1 | 4 | 16 | the row holds at most 80 active fingers; 0 allowed without a diode |
 | `base` (units always on) | 0 | 0 | - | within the 80 fingers |
 | `nd` (dummies per row end) | 1 | 1 | 4 | |
+| `diode` | 0 | 1 | 1 | 0 draws the segments alone, with the common gate on port G |
 
 | Port | Layer | Function |
 |---|---|---|
 | IN | met2 | diode drain and common gate |
+| G | met1 | common gate of a row without a diode, under the row |
 | D0 ... | met2 | drain of segment k, weight 2^k units |
 | DBASE | met2 | drain of the base segment (when `base` > 0) |
 | S | met2 | common source and dummies |
 | B | met1 | body, the ring's strap |
+
+A row without a diode (`diode 0`, name suffix `_nodiode`) is the tail of the OTA cells, which
+a diode elsewhere biases. It is signed off inside those cells (doc/ota.md), not in the sweep.
 
 `mirror.ratio_error_pct` is |I(segment) / (weight x I(unit)) - 1| at equal drain voltage
 (limit 1 %). The worst segment of the 8 swept arrays:
