@@ -2,7 +2,8 @@
 * ICTRL range. The fingers are listed by ngspice's show, since extraction renumbers them;
 * analysis/headroom.py reads the lists.
 
-* The range file or the corner supplies vcm, ictrl_min, ictrl_max, cload and amplitude.
+* benches/taco_range.sp or the corner supplies vcm, ictrl_min, ictrl_max, cload, amplitude and the
+* size of the bias diode.
 .csparam ictrl_lo = {ictrl_min}
 .csparam ictrl_hi = {ictrl_max}
 .csparam swing = {amplitude/2}

@@ -1,6 +1,7 @@
 * OTA small-signal figures for equation (4), at five points of the ICTRL range
 
-* The corner supplies vcm, ictrl_min, ictrl_max, f_min, f_max and cload.
+* The corner (make study) or benches/taco_range.sp (signoff/taco.toml) supplies vcm, ictrl_min,
+* ictrl_max, f_min, f_max, cload and the size of the bias diode.
 .csparam ictrl_lo = {ictrl_min}
 .csparam ictrl_hi = {ictrl_max}
 .csparam f_lo = {f_min}
@@ -9,7 +10,7 @@
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 
-* BIAS: one diode per group, each as large as the OTA1 tail, so ICTRL is the tail current
+* BIAS: one diode per group, each as large as the OTA1 tail, so ICTRL is about the tail current
 Ibn 0 nbn {ictrl_max}
 XBN nbn nbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={bias_w} L=0.5 nf={bias_nf} m={bias_m}
 Ibh 0 nbh {ictrl_max}

@@ -48,9 +48,7 @@ proc cuarel::ota::check {params} {
     variable ntype
     variable ptype
     set keys [concat [dict keys [defaults]] name]
-    if {[catch {cuarel::geom::params ota [defaults] $params $keys} p]} {
-        error $p
-    }
+    set p [cuarel::geom::params ota [defaults] $params $keys]
     if {![dict exists $p name]} {
         error "ota: a name is needed (cuarel_ota1, ...)"
     }
@@ -254,7 +252,7 @@ proc cuarel::ota::draw {params {folder .}} {
     }
     set reach [dict create]
 
-    # Metal2 stub along y from x to the net's column, with a via2 there
+    # Metal2 stub at height y from x to the net's column, with a via2 there
     set strap [cuarel::rules::get via1_area]
     set stub [list apply {{column strap reach net x y} {
         set cx [dict get $column $net]
@@ -330,7 +328,8 @@ proc cuarel::ota::draw {params {folder .}} {
     set reach [{*}$stub $reach VDD $sx $sy]
     set reach [{*}$tie $reach VDD [{*}$ring_x LOAD load] $sy]
 
-    # METAL3 COLUMNS over every landing of their net, one column width past the ends
+    # METAL3 COLUMNS over every landing of their net, half a width past the ends, at least
+    # four widths long for the port label
     set hw [expr {$column_width / 2}]
     dict for {net ys} $reach {
         set cx [dict get $column $net]

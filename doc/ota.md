@@ -51,7 +51,7 @@ The tail rows are stacked with shared rings, the pair sits above them and the lo
 pair, each in its own ring. Every net leaves its primitive on a metal2 stub to a metal3
 column at the left (VSS and VDD, NB and the diode node D, INP) or the right (the tail node,
 OUT, INN) of the stack. The ports are labelled on those columns, and D and the tail node
-carry plain labels for probing. `cuarel_ota1` is about 33 x 32 um.
+carry plain labels for probing. `cuarel_ota1` is about 33 x 32 um (run T).
 
 ## Tail and bias against the kit's corners
 
@@ -129,7 +129,8 @@ bias, the VCM replica and the limiter.
 ## Benches
 
 `benches/ota.sp` is the study's OTA bench, shared with `make study`. It biases NB from a
-diode as large as OTA1's tail, so ICTRL is the tail current, and measures at five points
+diode as large as OTA1's tail, so the tail follows ICTRL (148 uA for 190 uA at tt, run T,
+where the tail's drain sits lower than the diode's), and measures at five points
 log-spaced from ICTRL_min = 24 uA to ICTRL_max = 190 uA: each OTA alone, driven at the input
 that swings in the oscillator with its output held at VCM = 0.81 V (gm at 1 kHz, output
 conductance G, the pole w from the phase of gm, input and output capacitance, systematic
@@ -272,6 +273,5 @@ and ff did not move.
 - The rows of the whole oscillator wait for `cuarel_taco`, its bias, its limiter and its
   benches. The bias must draw its NB diode from the tail unit (above).
 - `miss:damping:crossings` and `miss:headroom:ss_cold_top` (Crossings).
-- The RC extraction of each OTA holds about 15500 resistors, and one operating point of the
-  OTA bench's network takes about 10 s with KLU, so the OTA bench takes about five minutes a
-  corner.
+- The RC extraction of OTA1 and OTA2 holds 15527 resistors each, and the spec check of run T
+  took 317 s for the OTA and headroom benches at three corners in parallel.
