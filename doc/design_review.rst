@@ -112,8 +112,10 @@ until the quad and tuning benches exist.
      - cuarel: architecture, sections 4.3 and 6.2. EN low parks v1 and v2 at unequal
        voltages, so the enable edge gives a deterministic kick. The post script needs the
        last two windows within 2% and inside 150 to 400 mVpp, or it exits non-zero.
-     - open, covered when the startup bench and its post-script tests (a signal that never
-       starts, a signal that never settles) land
+     - open until the startup deck and cuarel_taco land. The post script
+       ``analysis/startup.py`` is in, with its tests (``tests/test_startup_post.py``): a
+       signal that never starts and one that never settles both exit non-zero, 149 mVpp
+       fails and 151 passes, and a settled signal never reads settle_us = 0.
    * - L3
      - With one OTA cell for OTA1 and OTA2, halving W in OTA1 halves it in both. A top
        point that stops oscillating voided the run instead of failing it, and a wide margin
@@ -221,7 +223,9 @@ until the quad and tuning benches exist.
        against 2.91 at ff), and the transient of the schematic oscillator agrees within 0.15
        degrees (``make study``, doc/sizing.md). On the extracted OTA cells phi is largest at
        ICTRL_max instead (2.74 against 2.18 degrees at tt, run T of doc/ota.md), so both ends
-       of the range must be measured.
+       of the range must be measured. The tuning post script ``analysis/tuning.py`` prints phase_err_deg
+       at every point and 180 for a dead one (``tests/test_tuning_post.py``); the deck waits
+       for cuarel_taco.
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail
        margin raised VCM by half the amplitude. At 400 mVpp, VSG_p = 0.95 V, VGS_n = 0.65 V

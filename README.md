@@ -35,6 +35,12 @@ rows without a diode, each in its own guard ring, wired on metal2 and metal3. It
 off on their RC extraction, with the OTA rows that the sizing study set. The datasheet is
 `doc/ota.md`.
 
+The limiter is sized on the extracted OTAs before it is drawn. Its candidate schematic and the
+probe that runs it in the oscillator are in `analysis/limiter`, and the results, which raised
+ICTRL_max to 240 uA, are in `doc/limiter.md`. The post scripts of the tuning and start-up
+benches (`analysis/tuning.py`, `analysis/startup.py`) are written and tested ahead of their
+decks, which wait for `cuarel_taco`.
+
 ## Use
 
 | command | what it does |

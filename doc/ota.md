@@ -21,6 +21,7 @@ The figures come from these runs, made on 2026-12-24 with signoff 1.6c and ngspi
 | X2 | `signoff sim analysis/crossings_taco.toml headroom --samples 0 --corner ss_cold --at amplitude=0.2` | the headroom sweep at ss and -40 C with a 200 mVpp swing |
 | I | `signoff sim signoff/taco.toml ota --corner tt --samples 0`, with `load_l` and `load_w` of `blocks/ota.tcl` as given in the table of the load | the sizing of the load on the extraction at tt, with the schematic of the MiM array as C1 and C2 |
 | T1 | run T with `load_l 0.175` | the first whole run, L = 0.175 um and 64 um a side |
+| U | `signoff sim signoff/taco.toml ota headroom --samples 0 --at ictrl_max=240u` | runs T's benches on the same extraction with ICTRL_max at 240 uA |
 
 ## Circuit and layout
 
@@ -275,3 +276,28 @@ and ff did not move.
 - `miss:damping:crossings` and `miss:headroom:ss_cold_top` (Crossings).
 - The RC extraction of OTA1 and OTA2 holds 15527 resistors each, and the spec check of run T
   took 317 s for the OTA and headroom benches at three corners in parallel.
+
+## ICTRL_max of 240 uA
+
+The limiter probe (doc/limiter.md) showed that the oscillator loses about 12 % of its small-signal
+frequency at the 200 mVpp that the limiter holds, which leaves 119.9 MHz at ss on ICTRL_max =
+190 uA. We therefore raised ICTRL_max to 240 uA in `benches/taco_range.sp`. The tables above
+keep their figures at 190 uA (run T). Every OTA row still holds at 240 uA (run U), and the
+sign-off runs of `make taco` now judge the rows there:
+
+| Row | Worst figure at 240 uA (run U) | Limit |
+|---|---|---|
+| ota_range_low | 34.26 MHz (ff) | at most 40 |
+| ota_range_high | 160.30 MHz (ss) | at least 120 |
+| ota_damping | 0.0529 (ss) | 0.05 to 0.1 |
+| ota_phase | 2.974 deg (tt) | at most 3 |
+| ota_gm_top | 1431 uS (ss) | at least 1140 |
+| ota_gm_bottom | 243.9 uS (ff) | at most 259 |
+| ota_offset | 16.9 mV (ss) | at most 29 |
+| ota_supply_top | 384.1 uA (ff) | at most 400 |
+| ota_headroom_low | 140.0 mV (ss) | at least 0 |
+| ota_headroom_high | 9.5 mV (ss) | at least 0 |
+
+The headroom at the top falls from 30.4 to 9.5 mV at ss with the 400 mVpp swing of the row,
+and phi at tt comes within 0.03 degree of the study's aim. Both rows judge a swing twice the
+amplitude that the limiter holds.
