@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from test_tuning_post import CM, grid, printed, run, step, values, write  # noqa: E402
+from test_tuning_post import CM, grid, printed, records, run, step, values  # noqa: E402
 
 FREQUENCY = 80e6
 ENABLE = 20e-9
@@ -39,12 +39,9 @@ def settles(at):
 
 
 def run_folder(folder, settings, log=None):
-    for index, columns in enumerate(settings, 1):
-        write(folder / f"startup_{index}.dat", columns)
     if log is None:
         log = f"startup_points = {len(settings)}\nstartup_enable_ns = {ENABLE * 1e9:g}\n"
-    (folder / "run.log").write_text(log)
-    return folder
+    return records(folder, "startup", settings, log)
 
 
 def start(folder):

@@ -55,13 +55,17 @@ def write(path, columns):
     return path
 
 
-def run_folder(folder, points, log=None):
-    for index, columns in enumerate(points, 1):
-        write(folder / f"tuning_{index}.dat", columns)
-    if log is None:
-        log = f"Circuit: * tuning\ntuning_points = {len(points)}\n"
+def records(folder, prefix, runs, log):
+    for index, columns in enumerate(runs, 1):
+        write(folder / f"{prefix}_{index}.dat", columns)
     (folder / "run.log").write_text(log)
     return folder
+
+
+def run_folder(folder, points, log=None):
+    if log is None:
+        log = f"Circuit: * tuning\ntuning_points = {len(points)}\n"
+    return records(folder, "tuning", points, log)
 
 
 def run(folder, module="analysis.tuning"):

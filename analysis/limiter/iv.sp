@@ -2,6 +2,7 @@
 .include header.sp
 .include /ROOT/benches/taco_range.sp
 .include /ROOT/analysis/limiter/cuarel_limiter.spice
+.csparam vcm_level = {vcm}
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Ictrl 0 nb dc ICTRL
@@ -12,13 +13,12 @@ XL in cm nb vdd 0 cuarel_limiter
 set num_threads=1
 dc Vin 0.51 1.11 0.002
 let current = -i(vin)
-let offset = v(in) - 0.81
-meas dc edge_low_mv when current=-1u cross=LAST
-meas dc edge_high_mv when current=1u cross=1
-meas dc leak_na find current at=0.81
-let edge_low = (edge_low_mv - 0.81)*1000
-let edge_high = (edge_high_mv - 0.81)*1000
-let leak = leak_na*1e9
+meas dc vin_low when current=-1u cross=LAST
+meas dc vin_high when current=1u cross=1
+meas dc current_vcm find current at=$&vcm_level
+let edge_low = (vin_low - vcm_level)*1000
+let edge_high = (vin_high - vcm_level)*1000
+let leak = current_vcm*1e9
 print edge_low edge_high leak
 .endc
 .end
