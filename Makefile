@@ -5,7 +5,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims taco ota-report rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study crossings-taco clean
+.PHONY: all prims taco taco-osc taco-osc-faults taco-plots ota-report rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study crossings-taco clean
 
 all: prims taco
 
@@ -43,6 +43,20 @@ prims: rules
 
 taco: views
 	signoff run signoff/taco.toml
+
+# The oscillator benches on the full RC extraction of cuarel_taco at tt, ss and ff, and their
+# planted faults; outside CI, since one corner costs about an hour of CPU. A missed row is kept
+# in the run and fails the target at the end.
+OSC := build/oscillator
+taco-osc: views
+	signoff sim analysis/oscillator.toml tuning startup --samples 0 --out $(OSC)
+
+taco-osc-faults: views
+	signoff run analysis/oscillator.toml --only faults
+
+# Datasheet plots of doc/taco.md from the last `make taco-osc`
+taco-plots:
+	$(PYTHON) doc/taco_plots.py $(OSC)/spec/values.csv $(OSC)/spec/startup/ss/startup_1.dat doc/img
 
 # The OTA benches on the generated schematics, against the extraction of the last `make taco`.
 # The schematics carry no junctions or wiring and miss the damping row, which signoff sim
@@ -84,7 +98,8 @@ test:
 PICTURES := pair_cc_nlvt_w2p00_l0p50_nf4_d1 mirror_nlvt_w1p00_l0p50_nf4_b4_d1 \
 	mim_m3_w8p00_l8p00_2x8_d1 ring_p_w6p00_h2p50
 pictures: views
-	$(PYTHON) doc/render.py doc/img $(PICTURES:%=build/gds/%.gds) build/blocks/cuarel_ota1.gds
+	$(PYTHON) doc/render.py doc/img $(PICTURES:%=build/gds/%.gds) build/blocks/cuarel_ota1.gds \
+		build/blocks/cuarel_limiter.gds build/blocks/cuarel_bias.gds build/blocks/cuarel_taco.gds
 
 clean:
 	rm -rf build
@@ -121,12 +136,12 @@ crossings-study:
 	done; \
 	exit $$status
 
-# The OTA benches on the extracted cells beyond the corners, once outside CI; a missed row is
-# kept in the log and fails the target at the end.
+# The OTA, limiter and bias benches on the extracted cells beyond the corners, once outside
+# CI; a missed row is kept in the log and fails the target at the end.
 crossings-taco: views
 	status=0; \
 	for corner in $(CROSSINGS); do \
-		signoff sim analysis/crossings_taco.toml ota headroom --samples 0 --corner $$corner \
+		signoff sim analysis/crossings_taco.toml ota headroom limiter bias --samples 0 --corner $$corner \
 			--out build/crossings_taco/$$corner; \
 		code=$$?; [ $$code -le 1 ] || exit $$code; [ $$code -eq 0 ] || status=1; \
 	done; \

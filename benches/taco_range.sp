@@ -6,3 +6,10 @@
 * layout extracts it. The kit shifts the threshold at a corner by the instance's own width,
 * so one device of nf = 256 would not track the tail's fingers at ss and ff.
 .param bias_w=0.42 bias_nf=1 bias_m=256
+* cuarel_bias's ICTRL diode is 16 tail units, a quarter of OTA1's tail, so the oscillator's own
+* ICTRL runs from ictrl_min/4 to ictrl_max/4 (6 to 60 uA) for the same tail currents.
+.param diode_ratio=4
+* Frequencies at the ends of the range at ss, the slowest corner (doc/limiter.md, run L); the
+* oscillator benches size their steps and run lengths from them.
+.param f_expect_lo=20meg f_expect_hi=140meg
+.param tuning_cycles=26 startup_enable=5n startup_limit=1u

@@ -75,6 +75,8 @@ namespace eval cuarel::rules {
 
     # VIA3 (drawn as Magic's via3 or mimcc, cut plus via3.4 on every side)
     variable via3.4    12       ;# met3 around cut 0.06
+    variable via3.5    18       ;# met3 around cut on two adjacent edges 0.09
+    variable via3.2    40       ;# cut spacing 0.2
     variable via3_area 64       ;# via3.1 0.2 + 2 via3.4
     variable met4.3    13       ;# met4 around via3 0.065
 

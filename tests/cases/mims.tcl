@@ -12,4 +12,5 @@ set mims {
     {w 4  l 4  nx 1 ny 8 nd 1}
     {w 5  l 5  nx 1 ny 8 nd 1}
     {w 4  l 4  nx 2 ny 16 nd 1}
+    {w 7.6 l 7.6 nx 2 ny 8 nd 1}
 }

@@ -1,0 +1,43 @@
+* cuarel_taco tuning: frequency, amplitude and quadrature at five points of the ICTRL range
+
+* benches/taco_range.sp supplies the range, the frequencies expected at ss and the bench load.
+* Each point runs a fixed count of cycles of its expected period at a step of a hundredth of
+* it; analysis/tuning.py measures the last two windows of 10 cycles.
+.csparam ictrl_lo = {ictrl_min/diode_ratio}
+.csparam ictrl_hi = {ictrl_max/diode_ratio}
+.csparam f_lo = {f_expect_lo}
+.csparam f_hi = {f_expect_hi}
+.csparam cycles = {tuning_cycles}
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Ictrl 0 nic dc {ictrl_min/diode_ratio}
+Vic nic ictrl 0
+XDUT vdd 0 ictrl en outi outq cuarel_taco
+CL1 outi 0 {cload}
+CL2 outq 0 {cload}
+
+* Every point starts near its final amplitude, OUTI 120 mV above VCM.
+.ic v(outi)={vcm+0.12} v(outq)={vcm}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outi) v(outq) i(vdd) i(vic)
+let ictrl_step = (ictrl_hi/ictrl_lo)^0.25
+let f_step = (f_hi/f_lo)^0.25
+foreach point 1 2 3 4 5
+  let index = $point - 1
+  let current = ictrl_lo*ictrl_step^index
+  let period = 1/(f_lo*f_step^index)
+  let tstep = period/100
+  let tstop = cycles*period
+  alter Ictrl dc = $&current
+  tran $&tstep $&tstop 0 $&tstep
+  wrdata tuning_{$point}.dat v(outi) v(outq) i(vdd) i(vic)
+  destroy all
+end
+echo tuning_points = 5
+.endc
+.end

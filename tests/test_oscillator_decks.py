@@ -1,0 +1,102 @@
+import math
+import subprocess
+import sys
+
+import pytest
+
+from decks import ROOT, run_deck
+
+HZ_PER_VOLT = 4e8                   # stand-in frequency against v(ICTRL)
+ICTRL_OHMS = 10e3
+SUPPLY_OHMS = 14e3
+TAU = 100e-9                        # stand-in amplitude rise after the enable edge
+
+
+# cuarel_taco as two sines in quadrature whose frequency follows ICTRL; with grow, the
+# amplitude rises from zero at the enable edge with time constant TAU.
+def standin(amplitude="0.1", lag="pi/2"):
+    return "\n".join([
+        f".include {ROOT / 'benches' / 'taco_range.sp'}",
+        ".subckt cuarel_taco VDD VSS ICTRL EN OUTI OUTQ",
+        f"RI ICTRL VSS {ICTRL_OHMS:g}",
+        f"RS VDD VSS {SUPPLY_OHMS:g}",
+        f"BI OUTI VSS V = 0.81 + ({amplitude})*sin(2*pi*{HZ_PER_VOLT:g}*v(ICTRL)*time)",
+        f"BQ OUTQ VSS V = 0.81 + ({amplitude})*sin(2*pi*{HZ_PER_VOLT:g}*v(ICTRL)*time - {lag})",
+        ".ends", ""])
+
+
+def growing():
+    enable = "startup_enable"
+    return f"0.1*(time > {enable} ? 1 - exp(-(time - {enable})/{TAU:g}) : 0)"
+
+
+# The post script reads the deck's output from run.log, where signoff puts it.
+def post(module, folder, run):
+    (folder / "run.log").write_text(run.stdout)
+    return subprocess.run([sys.executable, "-m", f"analysis.{module}", "--dir", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def ictrl(point):
+    low, high = 24e-6 / 4, 240e-6 / 4
+    return low * (high / low) ** (point / 4)
+
+
+# TUNING
+def test_tuning_deck_points(tmp_path):
+    run = run_deck(ROOT / "benches" / "tuning.sp", tmp_path, standin())
+    assert run.returncode == 0, run.stderr[-2000:]
+    result = post("tuning", tmp_path, run)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    points = [float(value) for name, value in lines if name == "point_f_mhz"]
+    expected = [HZ_PER_VOLT * ictrl(point) * ICTRL_OHMS / 1e6 for point in range(5)]
+    assert points == pytest.approx(expected, rel=2e-3)
+    amplitudes = [float(value) for name, value in lines if name == "amp_mvpp"]
+    assert amplitudes == pytest.approx([200.0] * 10, rel=5e-3)
+    phases = [float(value) for name, value in lines if name == "phase_err_deg"]
+    assert max(phases) < 0.5
+    found = dict(lines)
+    # supply: the stand-in's resistor and ICTRL itself at the top point
+    assert float(found["idd_top_ma"]) == pytest.approx((1.4 / SUPPLY_OHMS + ictrl(4)) * 1e3, rel=1e-3)
+    assert float(found["dead_points"]) == 0
+
+
+def test_tuning_deck_swapped_outputs(tmp_path):
+    run = run_deck(ROOT / "benches" / "tuning.sp", tmp_path, standin(lag="-pi/2"))
+    assert run.returncode == 0, run.stderr[-2000:]
+    lines = [line.split(" = ") for line in post("tuning", tmp_path, run).stdout.splitlines()]
+    phases = [float(value) for name, value in lines if name == "phase_err_deg"]
+    assert phases == pytest.approx([180.0] * 5, abs=0.5)
+
+
+def test_tuning_deck_dead(tmp_path):
+    run = run_deck(ROOT / "benches" / "tuning.sp", tmp_path, standin(amplitude="0"))
+    assert run.returncode == 0, run.stderr[-2000:]
+    found = dict(line.split(" = ") for line in post("tuning", tmp_path, run).stdout.splitlines())
+    assert float(found["dead_points"]) == 5
+    assert float(found["f_high_mhz"]) == 0
+
+
+# START-UP
+def test_startup_deck_settling(tmp_path):
+    run = run_deck(ROOT / "benches" / "startup.sp", tmp_path, standin(amplitude=growing()))
+    assert run.returncode == 0, run.stderr[-2000:]
+    result = post("startup", tmp_path, run)
+    assert result.returncode == 0, result.stderr
+    settles = [float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines()) if name == "settle_us"]
+    # Within 10% of the final amplitude once exp(-t/TAU) < 0.1, to within one cycle.
+    hand = TAU * math.log(10) * 1e6
+    cycle = [1 / (HZ_PER_VOLT * ictrl(point) * ICTRL_OHMS) * 1e6 for point in (0, 4)]
+    assert len(settles) == 2
+    for settle, period in zip(settles, cycle):
+        assert hand - period <= settle <= hand + period
+
+
+def test_startup_deck_never_starts(tmp_path):
+    run = run_deck(ROOT / "benches" / "startup.sp", tmp_path, standin(amplitude="0"))
+    assert run.returncode == 0, run.stderr[-2000:]
+    result = post("startup", tmp_path, run)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout

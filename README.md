@@ -35,20 +35,30 @@ rows without a diode, each in its own guard ring, wired on metal2 and metal3. It
 off on their RC extraction, with the OTA rows that the sizing study set. The datasheet is
 `doc/ota.md`.
 
-The limiter is sized on the extracted OTAs before it is drawn. Its candidate schematic and the
-probe that runs it in the oscillator are in `analysis/limiter`, and the results, which raised
-ICTRL_max to 240 uA, are in `doc/limiter.md`. The post scripts of the tuning and start-up
-benches (`analysis/tuning.py`, `analysis/startup.py`) are written and tested ahead of their
-decks, which wait for `cuarel_taco`.
+The limiter (`blocks/limiter.tcl`, `cuarel_limiter`) is a dead-zone nonlinear resistor from
+OUTI to VCM built from an nfet_01v8_lvt pair, mirror rows of the OTA's tail unit and pfet
+rectifier mirrors, sized on the extracted OTAs in `doc/limiter.md`. The bias
+(`blocks/bias.tcl`, `cuarel_bias`) holds the ICTRL diode of 16 tail units, the enable
+switches and the VCM divider with its decoupling. The oscillator (`blocks/taco.tcl`,
+`cuarel_taco`) places the three OTAs, the C1 and C2 array, the limiter, the bias and two pfet
+park switches in one cell, wired through metal2 channels. `signoff/taco.toml` signs off all of
+them on their RC extraction, with the limiter's and the bias's own rows. The tuning and
+start-up benches (`benches/tuning.sp`, `benches/startup.sp`, post scripts `analysis/tuning.py`
+and `analysis/startup.py`) run on the full RC extraction of cuarel_taco only outside CI
+(`make taco-osc`), because one corner costs about an hour of CPU there; their figures and the
+oscillator's datasheet are in `doc/taco.md`.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | draws every swept instance and the OTAs, runs the layout rule script, `signoff run signoff/prims.toml` and `signoff run signoff/taco.toml` |
-| `make taco` | `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, their benches at tt, ss and ff on the extraction, and the pair spacing fault |
+| `make taco` | `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, the limiter, the bias and cuarel_taco, the OTA, limiter and bias benches at tt, ss and ff on the extraction, and the pair spacing and open limiter faults |
 | `make ota-report` | the OTA benches on the generated schematics, and tables of schematic against extraction from the last `make taco` |
-| `make crossings-taco` | the OTA benches on the extraction once beyond the corners (outside CI) |
+| `make crossings-taco` | the OTA, limiter and bias benches on the extraction once beyond the corners (outside CI) |
+| `make taco-osc` | the tuning and start-up benches of cuarel_taco on its full RC extraction at tt, ss and ff (outside CI) |
+| `make taco-osc-faults` | the planted faults with the oscillator benches: OTA1's pair at half width and the open limiter (outside CI) |
+| `make taco-plots` | the plots of `doc/taco.md` from the last `make taco-osc` |
 | `make rules` | runs the layout rule script on the GDS of every swept instance |
 | `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off, the mim_value stand-in and the sizing study, and ends with `N passed, N failed` |
 | `make cells` | copies freshly built SPICE views, the cell list and the pair, mirror and MiM testbenches over the committed ones |
@@ -61,10 +71,12 @@ decks, which wait for `cuarel_taco`.
 
 Generated files carry their generator in their first line. `cells/*.spice` come from
 `cuarel::pair::spice`, `cuarel::mirror::spice`, `cuarel::mim::spice`,
-`cuarel::ring::spice` and `cuarel::ota::spice`; `signoff/prims.cells.toml` and the testbenches `benches/pair.sp`,
+`cuarel::ring::spice`, `cuarel::ota::spice`, `cuarel::limiter::spice`, `cuarel::bias::spice`
+and `cuarel::taco::spice`; `signoff/prims.cells.toml` and the testbenches `benches/pair.sp`,
 `benches/mirror.sp` and `benches/mim.sp` come from `gen/sweep.tcl`. The sign-off's rebuilt
 check holds each of them equal to a fresh build. The pictures in `doc/img` come from
-`doc/render.py` and name it in a PNG text chunk.
+`doc/render.py` (layouts) and `doc/taco_plots.py` (oscillator plots) and name their generator
+in a PNG text chunk.
 
 ## Tools
 
@@ -74,8 +86,9 @@ whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failed is listed in `signoff/pending`.
 
 Python is used for hand analysis, the layout rule script, the benches' post scripts and
-tests, with the standard library, numpy and KLayout's `klayout.db` module. `.ci/run` installs pytest, klayout 0.30.12
-and numpy 2.4.6 from PyPI into `build/venv`. Every package the project uses is served by the
+tests, with the standard library, numpy, matplotlib (datasheet plots) and KLayout's `klayout.db`
+module. `.ci/run` installs pytest, klayout 0.30.12, numpy 2.4.6 and matplotlib 3.11.2 from
+PyPI into `build/venv`. Every package the project uses is served by the
 machine's registries, so none was replaced.
 
 `.spiceinit` sets `ngbehavior=hsa`, which the kit's combined models need, and runs ngspice

@@ -4,13 +4,14 @@ The limiter is a nonlinear resistor from node 1 (v1) to VCM. It must conduct not
 VCM, because any conductance there is loss in b and can stop the oscillator, and it must
 conduct strongly beyond a dead zone, so that it and not the OTAs' own compression sets the
 amplitude. This note records the candidate circuit and what it does in the oscillator built
-from the extracted OTA cells. The limiter is not drawn yet. The figures come from these
-runs, made on 2026-12-24 with ngspice 45 on the extraction of the last `make taco`:
+from the extracted OTA cells, and then the drawn cell `cuarel_limiter`. The figures come from
+these runs, made on 2026-12-24 with ngspice 45 on the extraction of the last `make taco`:
 
 | Run | Command | Conditions |
 |---|---|---|
 | L | `analysis/limiter/probe.sh osc CORNER ICTRL STOP [none]` | the extracted cuarel_ota1, cuarel_ota2, cuarel_ota4 and MiM array of run T (doc/ota.md), 20 fF on each node, the schematic `analysis/limiter/cuarel_limiter.spice` on v1 (or no limiter), a kick of 100 mV on v1, measured by `python3 -m analysis.tuning` on the last two windows of 10 cycles |
 | LV | `analysis/limiter/probe.sh iv CORNER ICTRL` | the limiter alone, current into IN against IN - VCM, NB from the 64-unit bias diode |
+| LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the drawn `cuarel_limiter` on its RC extraction, NB and VCM from the extracted `cuarel_bias`, deck `benches/limiter_iv.sp` (4 mV steps), at ICTRL = 6 and 60 uA into the bias block (the tails of 24 and 240 uA) |
 
 ## Circuit
 
@@ -83,7 +84,26 @@ the current at VCM:
   extracted OTAs show the clipping at 350 mVpp, so the limiter is sized on the extraction.
 - The lowest setting runs at 20.2 to 28.6 MHz, well below 40 MHz, and the phase error stays
   below 2.3 degrees at both ends of every corner.
-- The candidate still has to be drawn from the primitives (pairs, mirror rows and rings) and
-  judged on its own extraction inside cuarel_taco, with the bias block's NB and VCM in place of
-  the probe's diode and ideal VCM source. Its edges are not symmetric, because each side's
-  reference source runs at another drain voltage.
+- The edges are not symmetric, because each side's reference source runs at another drain
+  voltage.
+
+## Drawn limiter
+
+`blocks/limiter.tcl` draws the candidate as it stands: the pair, seven tail and reference rows
+of the OTA's tail unit stacked on shared ring walls, the pfet source mirror and the two
+rectifiers, 424 devices in 1382 um2 (run LB). Its rows in `signoff/taco.toml` hold at every
+corner and both ends of the range on the extraction, with the bias block in place of the
+probe's diode and source (run LB):
+
+| Row | Limit | Least | Greatest |
+|---|---|---|---|
+| limiter_leak, current at VCM | at most 100 nA | 0.12 nA (ss) | 6.96 nA (ff) |
+| limiter_conductance, at VCM | at most 2 uS | 0.0015 uS (ss) | 0.31 uS (ff) |
+| limiter_dead_low, VCM - IN at -1 uA | 30 to 100 mV | 53.9 mV (ff) | 87.4 mV (ss) |
+| limiter_dead_high, IN - VCM at 1 uA | 30 to 100 mV | 48.5 mV (ff) | 69.0 mV (ss) |
+| limiter_slope, 50 mV past each edge | at least 150 uS | 254 uS (ss, 6 uA) | 3344 uS (ff, 60 uA) |
+
+The DC edges agree with the candidate's (run LV) within 7 mV. In the oscillator the drawn
+limiter holds a larger amplitude than the candidate, about 300 mVpp at the top of the range
+against 210 (doc/taco.md): its rectifying drains carry the wiring of the layout, so it acts
+later in each cycle.
