@@ -140,13 +140,7 @@ proc cuarel::bias::spice {params} {
     foreach instance [instances $p] {
         lassign $instance label part
         set map [dict get $nets $part]
-        foreach line [split [cuarel::mirror::spice [dict get $parts $part]] \n] {
-            if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (.*)$} $line -> finger d g s b rest]} {
-                continue
-            }
-            set mapped [lmap net [list $d $g $s $b] {dict get $map $net}]
-            lappend lines "X${label}_$finger [join $mapped] $rest"
-        }
+        lappend lines {*}[cuarel::geom::fingers [cuarel::mirror::spice [dict get $parts $part]] $label $map]
     }
     lappend lines ".ends"
     return "[join $lines \n]\n"
@@ -191,10 +185,7 @@ proc cuarel::bias::frame {sub info} {
 proc cuarel::bias::stub {net x y} {
     variable column
     variable reach
-    set cx [dict get $column $net]
-    cuarel::geom::wire m2 [cuarel::rules::get via1_area] $x $y $cx $y
-    cuarel::geom::via2 $cx $y x
-    cuarel::geom::land3 $cx $y
+    cuarel::geom::stub [dict get $column $net] $x $y
     dict lappend reach $net $y
 }
 
@@ -202,9 +193,7 @@ proc cuarel::bias::stub {net x y} {
 proc cuarel::bias::tie {net x y} {
     variable column
     variable reach
-    set cx [dict get $column $net]
-    cuarel::geom::wire m1 [cuarel::rules::get via1_area] $x $y $cx $y
-    cuarel::geom::stack m1 $cx $y
+    cuarel::geom::tie [dict get $column $net] $x $y
     dict lappend reach $net $y
 }
 

@@ -116,13 +116,7 @@ proc cuarel::limiter::spice {params} {
     foreach instance [instances $p] {
         lassign $instance label part map
         set text [cuarel::[generator $part]::spice [dict get $parts $part]]
-        foreach line [split $text \n] {
-            if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (.*)$} $line -> finger d g s b rest]} {
-                continue
-            }
-            set mapped [lmap net [list $d $g $s $b] {dict get $map $net}]
-            lappend lines "X${label}_$finger [join $mapped] $rest"
-        }
+        lappend lines {*}[cuarel::geom::fingers $text $label $map]
     }
     lappend lines ".ends"
     return "[join $lines \n]\n"
@@ -157,21 +151,15 @@ proc cuarel::limiter::row_centre {sub} {
 proc cuarel::limiter::stub {net x y {shift 0}} {
     variable column
     variable reach
-    set cx [dict get $column $net]
-    cuarel::geom::wire m2 [cuarel::rules::get via1_area] $x $y $cx $y
-    set y [expr {$y + $shift}]
-    cuarel::geom::via2 $cx $y x
-    cuarel::geom::land3 $cx $y
-    dict lappend reach $net $y
+    cuarel::geom::stub [dict get $column $net] $x $y $shift
+    dict lappend reach $net [expr {$y + $shift}]
 }
 
 # Metal1 from a ring's side at height y to the net's column, with a stack there
 proc cuarel::limiter::tie {net x y} {
     variable column
     variable reach
-    set cx [dict get $column $net]
-    cuarel::geom::wire m1 [cuarel::rules::get via1_area] $x $y $cx $y
-    cuarel::geom::stack m1 $cx $y
+    cuarel::geom::tie [dict get $column $net] $x $y
     dict lappend reach $net $y
 }
 

@@ -143,13 +143,7 @@ proc cuarel::ota::spice {params} {
         set generator [expr {$part eq "pair" ? "pair" : "mirror"}]
         set text [cuarel::${generator}::spice $sub]
         set map [dict get $nets $part]
-        foreach line [split $text \n] {
-            if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (.*)$} $line -> finger d g s b rest]} {
-                continue
-            }
-            set mapped [lmap net [list $d $g $s $b] {dict get $map $net}]
-            lappend lines "X${label}_$finger [join $mapped] $rest"
-        }
+        lappend lines {*}[cuarel::geom::fingers $text $label $map]
     }
     lappend lines ".ends"
     return "[join $lines \n]\n"
@@ -253,24 +247,18 @@ proc cuarel::ota::draw {params {folder .}} {
     set reach [dict create]
 
     # Metal2 stub at height y from x to the net's column, with a via2 there
-    set strap [cuarel::rules::get via1_area]
-    set stub [list apply {{column strap reach net x y} {
-        set cx [dict get $column $net]
-        cuarel::geom::wire m2 $strap $x $y $cx $y
-        cuarel::geom::via2 $cx $y x
-        cuarel::geom::land3 $cx $y
+    set stub [list apply {{column reach net x y} {
+        cuarel::geom::stub [dict get $column $net] $x $y
         dict lappend reach $net $y
         return $reach
-    }} $column $strap]
+    }} $column]
 
     # Metal1 from a ring's side at height y to the net's column, with a stack there
-    set tie [list apply {{column strap reach net x y} {
-        set cx [dict get $column $net]
-        cuarel::geom::wire m1 $strap $x $y $cx $y
-        cuarel::geom::stack m1 $cx $y
+    set tie [list apply {{column reach net x y} {
+        cuarel::geom::tie [dict get $column $net] $x $y
         dict lappend reach $net $y
         return $reach
-    }} $column $strap]
+    }} $column]
 
     # Middle of a placed instance's left ring side
     set ring_x [list apply {{info offsets ring label part} {

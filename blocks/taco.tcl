@@ -84,13 +84,7 @@ proc cuarel::taco::spice {params} {
     dict for {label nets} $park {
         lassign $nets drain source
         set map [dict create DBASE $drain G EN S $source B VDD]
-        foreach line [split [cuarel::mirror::spice [dict get $p park]] \n] {
-            if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (.*)$} $line -> finger d g s b rest]} {
-                continue
-            }
-            set mapped [lmap net [list $d $g $s $b] {dict get $map $net}]
-            lappend lines "X${label}_$finger [join $mapped] $rest"
-        }
+        lappend lines {*}[cuarel::geom::fingers [cuarel::mirror::spice [dict get $p park]] $label $map]
     }
     lappend lines ".ends"
     return "[join $lines \n]\n"
@@ -269,23 +263,17 @@ proc cuarel::taco::draw {params {folder .}} {
     }
 
     # Metal2 from a pin to the net's column, metal1 from a ring side
-    set strap [cuarel::rules::get via1_area]
     set reach [dict create]
-    set stub [list apply {{columns strap reach net x y} {
-        set cx [dict get $columns $net]
-        cuarel::geom::wire m2 $strap $x $y $cx $y
-        cuarel::geom::via2 $cx $y x
-        cuarel::geom::land3 $cx $y
+    set stub [list apply {{columns reach net x y} {
+        cuarel::geom::stub [dict get $columns $net] $x $y
         dict lappend reach $net $y
         return $reach
-    }} $columns $strap]
-    set tie [list apply {{columns strap reach net x y} {
-        set cx [dict get $columns $net]
-        cuarel::geom::wire m1 $strap $x $y $cx $y
-        cuarel::geom::stack m1 $cx $y
+    }} $columns]
+    set tie [list apply {{columns reach net x y} {
+        cuarel::geom::tie [dict get $columns $net] $x $y
         dict lappend reach $net $y
         return $reach
-    }} $columns $strap]
+    }} $columns]
     set hc [expr {[cuarel::rules::get licon.1] / 2}]
     set gate_half [expr {$hc + [cuarel::rules::get met1.4]}]
     set half_via [expr {[cuarel::rules::get via1_area] / 2}]

@@ -10,7 +10,9 @@ are those of cuarel: architecture. We update a row when the part that covers it 
 status below is that of release 1, closed with the pair generator, the guard rings, the
 mirror array, the MiM array and the layout rule script built, and of release 2 so far: the
 sizing study (equation (4), the OTA benches and the headroom study on schematics,
-doc/sizing.md) and the OTA cells signed off on their extraction (doc/ota.md).
+doc/sizing.md), the OTA cells signed off on their extraction (doc/ota.md), and the limiter,
+the bias and cuarel_taco laid out and signed off, with the oscillator benches run on the full
+extraction outside CI (doc/taco.md).
 No finding concerns the MiM array.
 
 A second round (Q1, Q2 and H1, at the end of the table) came from reading the plan and the
@@ -112,10 +114,15 @@ until the quad and tuning benches exist.
      - cuarel: architecture, sections 4.3 and 6.2. EN low parks v1 and v2 at unequal
        voltages, so the enable edge gives a deterministic kick. The post script needs the
        last two windows within 2% and inside 150 to 400 mVpp, or it exits non-zero.
-     - open until the startup deck and cuarel_taco land. The post script
-       ``analysis/startup.py`` is in, with its tests (``tests/test_startup_post.py``): a
-       signal that never starts and one that never settles both exit non-zero, 149 mVpp
-       fails and 151 passes, and a settled signal never reads settle_us = 0.
+     - covered outside CI. EN low parks OUTI at VDD and OUTQ at VCM through two pfet rows of
+       cuarel_taco, and ``benches/startup.sp`` starts each end of the range from that
+       operating point, with no .ic and no uic, and raises EN at 5 ns. The post script
+       ``analysis/startup.py`` and its tests (``tests/test_startup_post.py``): a signal that
+       never starts and one that never settles both exit non-zero, 149 mVpp fails and 151
+       passes, and a settled signal never reads settle_us = 0. ``tests/test_oscillator_decks.py``
+       runs the deck on a stand-in: a rise with a 100 ns time constant reads the hand figure
+       of 0.23 us to within a cycle, and a stand-in that never starts fails. STARTUP_FIGURES
+       The settling row stays on the pending list while the bench runs outside CI.
    * - L3
      - With one OTA cell for OTA1 and OTA2, halving W in OTA1 halves it in both. A top
        point that stops oscillating voided the run instead of failing it, and a wide margin
@@ -125,7 +132,13 @@ until the quad and tuning benches exist.
        prints numbers and is counted in dead_points. Equation (4) predicts the faulted
        f_high at ss. A fault that the margin hides is listed as a miss and the margin is
        kept.
-     - open, covered when the OTA1-W-halved fault lands. OTA1 and OTA2 are two cells,
+     - covered outside CI. The fault is a ``[[fault]]`` of ``analysis/oscillator.toml``
+       (``tests/faults/ota1_half_w.patch``), run with the oscillator benches by ``make
+       taco-osc-faults``. On the full extraction at ss the half-width OTA1 stops the top
+       point: OUTI falls from 119 to 72 mVpp over the run, so f_high reads 0 MHz and
+       tuning_high fails (run P of doc/taco.md). A dead point prints numbers, so the fault is a
+       failed row, not a void run. The whole fault run on the final layout is still to be made
+       (``build:r2:fault_ota1_half_w``). OTA1 and OTA2 are two cells,
        ``cuarel_ota1`` and ``cuarel_ota2``, drawn by ``blocks/ota.tcl`` from one parameter
        list each in ``blocks/otas.tcl``. A change to OTA1's list draws its own primitives and
        its own SPICE view and leaves OTA2's cell as it is (``tests/ota.test`` and the
@@ -224,8 +237,10 @@ until the quad and tuning benches exist.
        degrees (``make study``, doc/sizing.md). On the extracted OTA cells phi is largest at
        ICTRL_max instead (2.74 against 2.18 degrees at tt, run T of doc/ota.md), so both ends
        of the range must be measured. The tuning post script ``analysis/tuning.py`` prints phase_err_deg
-       at every point and 180 for a dead one (``tests/test_tuning_post.py``); the deck waits
-       for cuarel_taco.
+       at every point and 180 for a dead one (``tests/test_tuning_post.py``), and
+       ``benches/tuning.sp`` runs it at five points of the range on cuarel_taco's extraction
+       (``make taco-osc``, outside CI). TUNING_FIGURES The quad bench, which holds the mismatch
+       half of the case, is not built yet.
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail
        margin raised VCM by half the amplitude. At 400 mVpp, VSG_p = 0.95 V, VGS_n = 0.65 V

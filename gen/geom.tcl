@@ -154,3 +154,33 @@ proc cuarel::geom::wire {type width x1 y1 x2 y2} {
         error "geom: wire from ($x1, $y1) to ($x2, $y2) is neither along x nor along y"
     }
 }
+
+# BLOCK WIRING
+# Metal2 stub at height y from x to a column at cx, with a via2 and its metal3 landing there,
+# moved by shift along y
+proc cuarel::geom::stub {cx x y {shift 0}} {
+    wire m2 [cuarel::rules::get via1_area] $x $y $cx $y
+    set y [expr {$y + $shift}]
+    via2 $cx $y x
+    land3 $cx $y
+}
+
+# Metal1 from a ring side at height y to a column at cx, with a stack up to metal3 there
+proc cuarel::geom::tie {cx x y} {
+    wire m1 [cuarel::rules::get via1_area] $x $y $cx $y
+    stack m1 $cx $y
+}
+
+# Finger lines of a primitive's SPICE view, each renamed LABEL_FINGER and with its nets
+# mapped onto the block's by map
+proc cuarel::geom::fingers {text label map} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (.*)$} $line -> finger d g s b rest]} {
+            continue
+        }
+        set mapped [lmap net [list $d $g $s $b] {dict get $map $net}]
+        lappend lines "X${label}_$finger [join $mapped] $rest"
+    }
+    return $lines
+}

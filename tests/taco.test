@@ -54,7 +54,7 @@ test taco-spice-blocks {block instances against the hand netlist} -body {
     {XOTA4 VCM OUTI OUTI NB VDD VSS cuarel_ota4}
     {XLIMITER OUTI VCM NB VDD VSS cuarel_limiter}
     {XBIAS ICTRL EN NB VCM VDD VSS cuarel_bias}
-    {XC OUTI OUTQ VSS mim_m3_w8p00_l8p00_2x8_d1}
+    {XC OUTI OUTQ VSS mim_m3_w7p60_l7p60_2x8_d1}
 } \n]
 
 test taco-spice-ports {the subcircuit lists the ports in order} -body {

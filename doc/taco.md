@@ -1,0 +1,174 @@
+# Quadrature oscillator cuarel_taco, release 2
+
+`cuarel_taco` is the Linares-Barranco quadrature oscillator of CMOS OTA-C High-Frequency
+Sinusoidal Oscillators, Section IV, with gm3 removed: OTA1 drives node 1 (OUTI) from v2, OTA2
+drives node 2 (OUTQ) from v1, OTA4 loads node 1 as a conductance of 1/64 of OTA1's gm, the
+limiter clamps node 1 against VCM, and C1 and C2 are the two groups of one MiM array. The
+bias block turns ICTRL into the tails' bias NB and makes VCM. The cell is laid out whole from
+the primitives of release 1 and the OTA cells of doc/ota.md, and is signed off on its RC
+extraction.
+
+The figures come from these runs, made on 2026-12-24 with signoff 1.6c and ngspice 45:
+
+| Run | Command | Conditions |
+|---|---|---|
+| C | `make taco` (`signoff run signoff/taco.toml`) | DRC, LVS and RC extraction of the limiter, the bias and cuarel_taco; benches `limiter` and `bias` at tt, ss (high R and C) and ff (low R and C), 1.4 V, 27 C |
+| LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the same two benches, alone |
+| O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff |
+| P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
+| D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
+
+## Circuit
+
+| Block | Cell | Made of | Ports |
+|---|---|---|---|
+| OTA1, OTA2 | `cuarel_ota1`, `cuarel_ota2` | doc/ota.md | INP INN OUT NB VDD VSS |
+| OTA4 | `cuarel_ota4` | doc/ota.md, a tail of one unit | INP INN OUT NB VDD VSS |
+| limiter | `cuarel_limiter` | doc/limiter.md | IN VCM NB VDD VSS |
+| bias | `cuarel_bias` | below | ICTRL EN NB VCM VDD VSS |
+| C1, C2 | `mim_m3_w7p60_l7p60_2x8_d1` | two groups of eight 7.6 um units with a dummy ring | TA TB BOT |
+| park | two rows of pfet_01v8, 4 fingers of 1 / 0.15 um each | OUTI to VDD and OUTQ to VCM while EN is low | |
+
+| Port | Function |
+|---|---|
+| VDD | 1.4 V supply |
+| VSS | ground |
+| ICTRL | control current into the block, 6 to 60 uA (ICTRL_min to ICTRL_max) |
+| EN | high runs the oscillator, low turns every tail off and parks the outputs |
+| OUTI | node 1, the in-phase output |
+| OUTQ | node 2, the output that lags OUTI by 90 degrees |
+
+The outputs drive a fixed bench load of 20 fF each and nothing else.
+
+### Bias
+
+ICTRL flows into a diode of 16 units of the OTA tail unit (4 fingers of 0.42 / 0.5 um
+nfet_01v8_lvt), a quarter of OTA1's tail, so the tail currents of doc/ota.md at 24 and
+240 uA correspond to ICTRL = 6 and 60 uA. An nfet_01v8 switch passes the diode's gate voltage
+to NB while EN is high. With EN low, ENB turns on a second switch that holds NB at VSS and a
+third that takes ICTRL to VSS, so every tail and the limiter are off. The switch carries no DC
+current, so it adds no error to the tails' ratio.
+
+VCM comes from two nfet_01v8_lvt diodes in series between VDD and VSS (4 fingers of 5.5 /
+0.5 um above 4 fingers of 0.42 / 4 um), which sits at 0.80 to 0.82 V over the corners at
+about 5 uA. The sizing study found one VCM of 0.81 V best at every corner at 27 C (doc/sizing.md,
+"Choices the headroom forces"), so the divider holds a level rather than tracking a
+threshold. 36 fingers of 5 / 4 um nfet_01v8_lvt gate (about 6 pF) decouple VCM: each OTA's
+input at VCM couples to its tail node, which swings with the other input. In a probe at ss
+and the top of the range, VCM behind 5 kohm with no decoupling swung by 50 mVpp and moved the
+frequency by 10%, 1 pF left 9.8 mVpp and 3 pF left 3.5 mVpp (run D). The bias draws 3.9 to
+7.4 uA from VDD.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bias_vcm, VCM at 6 and 60 uA | 0.78 to 0.84 V | 0.808 | 0.798 | 0.818 |
+| bias_off, NB with EN low | at most 10 mV | 0.69 | 0.68 | 0.69 |
+
+These are the figures of run LB. A schematic of the two diodes alone gives 0.8076, 0.7976 and
+0.8184 V at tt, ss and ff (kit devices, ngspice `op`), against 0.8077, 0.7977 and 0.8185 V on
+the extraction.
+
+### Limiter
+
+doc/limiter.md gives the circuit, its rows and their figures.
+
+## Layout
+
+![cuarel_taco](img/cuarel_taco.png)
+
+The MiM array stands at the left. The three OTAs stand in a row beside it, and the park rows,
+the limiter and the bias in a second row above them. Each row's port columns run down in
+metal3 to metal2 tracks of a channel below the row, and a riser per net between the array
+and the rows joins the two channels. The OTAs' VDD runs up into the upper channel. C1 and C2
+leave the array's buses in metal4 below it and reach the lower channel through 2 x 2 via3
+arrays. The top ports are labelled on the lower channel's tracks at the left edge.
+
+| Cell | Area (um2, run C) |
+|---|---|
+| cuarel_taco | 18683 |
+| mim_m3_w7p60_l7p60_2x8_d1 | 3812 |
+| cuarel_bias | 2202 |
+| cuarel_limiter | 1382 |
+| cuarel_ota1, cuarel_ota2 | 1066 each |
+| cuarel_ota4 | 134 |
+
+The stretch row area (at most 20,000 um2) holds. The plan's 10,000 um2 is not met: the array
+is 95 um tall and the two rows beside it leave about 40 % of the box empty.
+
+### Series resistance of C1 and C2
+
+A resistance R in series with a capacitor C at the oscillation frequency w is a parallel loss
+of about w^2 R C^2 on its node. At the top of the range at ss (130 MHz, 1.1 pF) that is
+27 uS on each node for 30 ohm, together about the 60 uS of negative conductance that a b/W0
+of 0.05 leaves on a gm of 1.2 mS. The first layout took C1 and C2 to the OTAs over 0.5 um metal2 tracks through single
+vias, and the top two or three points of every corner stopped oscillating on the extraction:
+at ss and 60 uA OUTI fell from 124 to 85 mVpp over the run. Run D reproduced it: 30 ohm in
+series with each group turns a steady 197 mVpp into a decay from 119 to 94 mVpp, while the
+same wiring as pure capacitance (180 and 140 fF) keeps 197 mVpp. The tracks of OUTI and OUTQ
+between the array and the OTAs are now 2 um wide, every tap carries a column of vias, and
+the array's buses come down through 2 x 2 via3 arrays (run P, second step: ss top 121.2 MHz,
+238 to 264 mVpp).
+
+The wider tracks and the channels add about 110 fF to OUTI and 80 fF to OUTQ beyond the OTA
+bench's network, which took f_high at ss down to 121.2 MHz. The oscillator therefore uses the
+7.6 um array (970 fF a group against 1072 fF for the 8 um array of the sizing study), so the
+total on each node stays near the sized one, and the risers were moved between the array and
+the rows so that no output track runs past its last block (run P, last step):
+
+| Corner | f at 6 uA (MHz) | f at 60 uA (MHz) | OUTI, OUTQ at 60 uA (mVpp) |
+|---|---|---|---|
+| tt | 22.4 | 154.9 | 301, 312 |
+| ss | 19.4 | 130.3 | 299, 313 |
+| ff | 25.6 | 178.9 | 303, 313 |
+
+## Benches
+
+`benches/tuning.sp` runs five points log-spaced in ICTRL from 6 to 60 uA in one ngspice run,
+changing only the ICTRL source by `alter` between points. Every point starts from an .ic with
+OUTI 120 mV above VCM and runs 26 cycles of its expected period at ss (20 MHz at the bottom,
+140 MHz at the top) with a maximum step of a hundredth of it. `analysis/tuning.py` measures
+the last two windows of 10 cycles: the frequency, the amplitude of each output, the phase
+error from 90 degrees by a DFT over whole cycles, and the supply current at the top point
+with ICTRL counted in. A point whose windows differ by more than 2 %, that does not oscillate,
+or that does not rise above the point below counts as dead, prints 0 MHz, 0 mVpp and 180
+degrees, and is counted in dead_points.
+
+`benches/startup.sp` starts each of ICTRL_min and ICTRL_max from the operating point with EN
+low, so OUTI sits at VDD and OUTQ at VCM, raises EN at 5 ns and runs for the settling limit of
+1 us plus 22 expected periods. `analysis/startup.py` takes the final amplitude from the last
+two windows of 10 cycles, needs them within 2 % and inside 150 to 400 mVpp, and prints the
+time after the enable edge from which every cycle stays within 10 % of it.
+
+Both decks were run on a stand-in of two sines whose frequency follows ICTRL
+(`tests/test_oscillator_decks.py`): the five frequencies agree with the stand-in's to 0.2 %,
+the amplitude is 200 mVpp at every point, swapped outputs read 180 degrees, a dead stand-in
+reads five dead points, and an amplitude that rises with a time constant of 100 ns settles
+at 0.23 us, the hand figure tau ln 10, to within one cycle.
+
+## Rows
+
+RUN_O_TABLE
+
+## Planted faults
+
+| Fault | Entry | Run | Result |
+|---|---|---|---|
+| OTA1's pair at half width | spec:tuning_high, `analysis/oscillator.toml` | P at ss, point 5 | caught: the top point stops oscillating (OUTI 119, 90 and 72 mVpp in the three thirds of the run), so f_high reads 0 MHz and the row fails |
+| limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C | caught by LVS |
+| limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | P at ss, points 1 and 5 | not caught: 220 and 224 mVpp at 6 uA, 291 and 297 mVpp at 60 uA, inside 150 to 400 mVpp |
+
+Equation (4) on the study's schematics predicted 139.3 MHz at ss for the half-width fault
+(doc/sizing.md); on the extraction the damping at the top goes negative first, so the fault
+is caught by the dead top point rather than by the frequency. The whole fault run
+(`make taco-osc-faults`) has not been made on the final layout.
+
+The open limiter changes the amplitude little, because the drawn limiter does little in the
+oscillator: with it, ss gives 215 to 231 mVpp at 6 uA and 299 to 313 mVpp at 60 uA (run P),
+about what the OTAs' own compression gives without it. Its DC edges sit at 50 to 87 mV
+(doc/limiter.md), but each rectifying drain must swing by about a pfet threshold on the
+current beyond the reference, a few uA into its 64 output gates and the layout's wiring, so
+it turns on too late in each cycle. This is listed as `miss:limiter:late`.
+
+## Bench minutes
+
+RUN_O_MINUTES
