@@ -13,3 +13,6 @@
 * oscillator benches size their steps and run lengths from them.
 .param f_expect_lo=20meg f_expect_hi=140meg
 .param tuning_cycles=26 startup_enable=5n startup_limit=1u
+* Half the amplitude of OUTI and OUTQ at the five points of the tuning bench, the mean of tt,
+* ss and ff on the full extraction (doc/taco.md, run O), for each point's .ic
+.param tuning_kick1=0.116 tuning_kick2=0.117 tuning_kick3=0.125 tuning_kick4=0.142 tuning_kick5=0.154

@@ -8,6 +8,11 @@
 .csparam f_lo = {f_expect_lo}
 .csparam f_hi = {f_expect_hi}
 .csparam cycles = {tuning_cycles}
+.csparam kick_1 = {tuning_kick1}
+.csparam kick_2 = {tuning_kick2}
+.csparam kick_3 = {tuning_kick3}
+.csparam kick_4 = {tuning_kick4}
+.csparam kick_5 = {tuning_kick5}
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -17,8 +22,10 @@ XDUT vdd 0 ictrl en outi outq cuarel_taco
 CL1 outi 0 {cload}
 CL2 outq 0 {cload}
 
-* Every point starts near its final amplitude, OUTI 120 mV above VCM.
-.ic v(outi)={vcm+0.12} v(outq)={vcm}
+* Every point starts near its final amplitude: OUTI at VCM plus half the amplitude that
+* benches/taco_range.sp expects there. A new .ic needs a reset, which keeps the run's mismatch.
+.param kick=0.1
+.ic v(outi)={vcm+kick} v(outq)={vcm}
 
 .control
 set num_threads=1
@@ -27,9 +34,13 @@ set wr_vecnames
 save v(outi) v(outq) i(vdd) i(vic)
 let ictrl_step = (ictrl_hi/ictrl_lo)^0.25
 let f_step = (f_hi/f_lo)^0.25
+compose kicks values $&kick_1 $&kick_2 $&kick_3 $&kick_4 $&kick_5
 foreach point 1 2 3 4 5
   let index = $point - 1
   let current = ictrl_lo*ictrl_step^index
+  let kick = kicks[index]
+  alterparam kick = $&kick
+  reset
   let period = 1/(f_lo*f_step^index)
   let tstep = period/100
   let tstop = cycles*period

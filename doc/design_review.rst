@@ -121,8 +121,10 @@ until the quad and tuning benches exist.
        never starts and one that never settles both exit non-zero, 149 mVpp fails and 151
        passes, and a settled signal never reads settle_us = 0. ``tests/test_oscillator_decks.py``
        runs the deck on a stand-in: a rise with a 100 ns time constant reads the hand figure
-       of 0.23 us to within a cycle, and a stand-in that never starts fails. STARTUP_FIGURES
-       The settling row stays on the pending list while the bench runs outside CI.
+       of 0.23 us to within a cycle, and a stand-in that never starts fails. On the full
+       extraction the oscillator settles 0.024 to 0.21 us after the edge at tt, ss and ff and
+       both ends of the range, at 221 to 313 mVpp (run O of doc/taco.md). The settling row
+       stays on the pending list while the bench runs outside CI.
    * - L3
      - With one OTA cell for OTA1 and OTA2, halving W in OTA1 halves it in both. A top
        point that stops oscillating voided the run instead of failing it, and a wide margin
@@ -239,7 +241,8 @@ until the quad and tuning benches exist.
        of the range must be measured. The tuning post script ``analysis/tuning.py`` prints phase_err_deg
        at every point and 180 for a dead one (``tests/test_tuning_post.py``), and
        ``benches/tuning.sp`` runs it at five points of the range on cuarel_taco's extraction
-       (``make taco-osc``, outside CI). TUNING_FIGURES The quad bench, which holds the mismatch
+       (``make taco-osc``, outside CI). On run O the phase error stays at or below 0.80 degrees at every live point of every
+       corner; one ss point had not settled and read as dead (doc/taco.md, section Rows). The quad bench, which holds the mismatch
        half of the case, is not built yet.
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail

@@ -15,6 +15,7 @@ The figures come from these runs, all made on 2026-12-24 with signoff 1.6c:
 | S | `signoff run signoff/prims.toml` | corners tt, ss (high R and C) and ff (low R and C) at 1.4 V and 27 C, on Magic's extraction of every swept instance |
 | M | `make mim-value` on run S | the stand-in for the MiM value row |
 | X | `make crossings` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C, at 1.4 V and 27 C unless given; the MiM stand-in on these runs |
+| C | `.ci/run` on a clean clone of commit 3d660cd | as run S and run M, with the 7.6 um array that C1 and C2 of cuarel_taco use (doc/taco.md) added to the sweep |
 | P | `signoff sim signoff/prims.toml mim --samples 0 --out build/mim_before`, then `analysis/mim_value.py` on its runs as `make mim-value` calls it | the MiM arrays of this sweep at tt, ss and ff, drawn by `gen/mim.tcl` of commit cea6693, before the MiM buses were trimmed |
 
 The pictures are drawn by `doc/render.py` (`make pictures`) from the GDS that `make views`
@@ -128,7 +129,8 @@ tt, 4132 um2 (run S).
 | BOT | met3 | bottom plates of every unit and the dummies |
 
 `mim.match_error_pct` is |C(A) / C(B) - 1| (limit 0.5 %). It reads 0 on every one of the 11
-swept arrays at tt, ss and ff (run S) and at the four crossings (run X), because a half turn
+swept arrays of run S at tt, ss and ff and at the four crossings (run X), and on the 7.6 um
+array added since (run C), because a half turn
 of each array maps the wiring of A onto that of B.
 
 `mim.value_error_pct` is |C(group) / (units x C(kit unit)) - 1| (limit 5 %). signoff's
@@ -160,6 +162,7 @@ by unit and shape:
 | mim_m3_w4p00_l4p00_2x16_d1 | 4 | 2 | yes | 3.39 % | 2.91 % | 3.99 % | M |
 | mim_m3_w5p00_l5p00_1x8_d1 | 5 | 1 | yes | 3.43 % | 2.97 % | 4.00 % | M |
 | mim_m3_w5p00_l5p00_2x8_d1 | 5 | 2 | yes | 2.52 % | 2.18 % | 2.94 % | M |
+| mim_m3_w7p60_l7p60_2x8_d1 | 7.6 | 2 | yes | 1.59 % | 1.40 % | 1.84 % | C |
 | mim_m3_w8p00_l8p00_2x8_d1 | 8 | 2 | yes | 1.51 % | 1.32 % | 1.73 % | M |
 | mim_m3_w8p00_l8p00_4x8_d0 | 8 | 4 | no | 1.20 % | 1.05 % | 1.38 % | M |
 | mim_m3_w30p00_l30p00_1x8_d0 | 30 | 1 | no | 0.49 % | 0.44 % | 0.55 % | M |

@@ -12,9 +12,11 @@ The figures come from these runs, made on 2026-12-24 with signoff 1.6c and ngspi
 
 | Run | Command | Conditions |
 |---|---|---|
-| C | `make taco` (`signoff run signoff/taco.toml`) | DRC, LVS and RC extraction of the limiter, the bias and cuarel_taco; benches `limiter` and `bias` at tt, ss (high R and C) and ff (low R and C), 1.4 V, 27 C |
+| C | `.ci/run` on a clean clone of commit 3d660cd (`make test`, with `signoff run signoff/taco.toml`) | DRC, LVS and RC extraction of the limiter, the bias and cuarel_taco; benches `limiter` and `bias` at tt, ss (high R and C) and ff (low R and C), 1.4 V, 27 C; the open limiter LVS fault |
 | LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the same two benches, alone |
-| O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff |
+| O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff; every tuning point from an .ic 120 mV above VCM |
+| T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches as committed, each point from an .ic at half the amplitude that run O found there |
+| X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
 
@@ -147,7 +149,24 @@ at 0.23 us, the hand figure tau ln 10, to within one cycle.
 
 ## Rows
 
-RUN_O_TABLE
+Run O ran both benches on the full RC extraction at tt, ss and ff. Its tuning points each
+started 120 mV above VCM; the committed deck starts each point at half the amplitude that run
+O found there (run T2). The figures are ranges over the three corners except where a corner
+is named; the table for each corner comes with run T2.
+
+| Row | Limit | Run O |
+|---|---|---|
+| tuning_low, f at 6 uA | at most 40 MHz | tt 21.75, ss 19.04, ff 24.9 MHz |
+| tuning_high, f at 60 uA | at least 120 MHz | tt 153.1, ss 128.2, ff 177.3 MHz |
+| tuning_covered, dead points | 0 | 0 at tt and ff; 1 at ss (point 4, OUTI 266 to 276 mVpp, the windows 3.6 % apart: not yet settled) |
+| amplitude, each output at each point | 150 to 400 mVpp | 220 to 313 mVpp at the live points; the dead point prints 0 |
+| quadrature_error_range | at most 4 degrees | at most 0.80 degrees at the live points; the dead point prints 180 |
+| supply_current_top | at most 1.5 mA | 0.652 to 0.723 mA |
+| settling, at 6 and 60 uA | at most 1 us | 0.024 to 0.21 us |
+
+On run O every row is met at tt and ff; at ss the dead point fails tuning_covered, amplitude
+and quadrature_error_range, though it was oscillating at 266 to 276 mVpp and still growing.
+That is why run T2 starts each point nearer its final amplitude.
 
 ## Planted faults
 
@@ -169,6 +188,38 @@ about what the OTAs' own compression gives without it. Its DC edges sit at 50 to
 current beyond the reference, a few uA into its 64 output gates and the layout's wiring, so
 it turns on too late in each cycle. This is listed as `miss:limiter:late`.
 
+## Crossings
+
+The limiter and bias benches ran once beyond the corners (run X). Every row holds with ss at
+low R and C and with ff at high R and C. Two crossings break rows, and both are listed:
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ff, 125 C, 1.33 V | limiter_leak | 204 to 387 nA | at most 100 nA |
+| ff, 125 C, 1.33 V | limiter_conductance | 5.4 to 15.3 uS | at most 2 uS |
+| ss, -40 C | limiter_dead_low | 120 mV at 60 uA | at most 100 mV |
+| ss, -40 C | bias_vcm | 0.762 V | at least 0.78 V |
+
+Hot, the limiter's starved diodes leak enough to take about half of the damping at the
+bottom of the range (`miss:limiter:crossings`). Cold, the two lvt diodes of the VCM divider
+follow the threshold down, where the OTAs' window does not (`miss:bias:vcm_cold`); the sizing
+study already found the cold ss corner short of headroom at 400 mVpp
+(`miss:headroom:ss_cold_top`). The oscillator's own benches have not run at the crossings
+yet, so its corners do not count as closed.
+
 ## Bench minutes
 
-RUN_O_MINUTES
+| Phase | Runs | CPU min | Wall | Section 9, pruned view |
+|---|---|---|---|---|
+| `.ci/run` whole (run C) | - | 42.4 | 16.6 min | 34 CPU min, 611 s, before the limiter and bias rows |
+| tuning, full extraction (run O) | 3 | 74.8 (24.7 to 25.5 a corner) | 46.6 min for run O | 20 |
+| start-up, full extraction (run O) | 3, two settings each | 116 (38.7 a corner) | in the same 46.6 min | 30 |
+
+Run C shared the cores with run O, and run O's six runs shared them with run C and two
+others, so the wall times are long against the CPU. A tuning point at the top of the range
+costs about 250 CPU-s on the full extraction (run P), about 100 ms a step. On the full
+extraction the two benches cost 3.7 and 3.9 times section 9's figures for the pruned view,
+which agrees with its estimate of about 4. With the two spec faults and the clean run that
+signoff makes for them (nine more tuning runs, about 225 CPU-min) the oscillator would add
+about 415 CPU-min to CI, beyond the hour on 8 cores, so these benches run outside CI until
+the pruned view of cuarel: architecture, section 6.1 exists.
