@@ -12,7 +12,10 @@
 * Frequencies at the ends of the range at ss, the slowest corner (doc/limiter.md, run L); the
 * oscillator benches size their steps and run lengths from them.
 .param f_expect_lo=20meg f_expect_hi=140meg
-.param tuning_cycles=26 startup_enable=5n startup_limit=1u
+* 36 cycles a tuning point: on 26, ss at 34 uA was still growing by 2.7 % between the two
+* windows on the full extraction (run T2 of doc/taco.md), from a dip to 235 mVpp in its first
+* cycles; run alone it settled within 0.1 % from cycle 26 to 44.
+.param tuning_cycles=36 startup_enable=5n startup_limit=1u
 * Half the amplitude of OUTI and OUTQ at the five points of the tuning bench, the mean of tt,
 * ss and ff on the full extraction (doc/taco.md, run O), for each point's .ic
 .param tuning_kick1=0.116 tuning_kick2=0.117 tuning_kick3=0.125 tuning_kick4=0.142 tuning_kick5=0.154

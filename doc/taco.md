@@ -15,7 +15,10 @@ The figures come from these runs, made on 2026-12-24 with signoff 1.6c and ngspi
 | C | `.ci/run` on a clean clone of commit 3d660cd (`make test`, with `signoff run signoff/taco.toml`) | DRC, LVS and RC extraction of the limiter, the bias and cuarel_taco; benches `limiter` and `bias` at tt, ss (high R and C) and ff (low R and C), 1.4 V, 27 C; the open limiter LVS fault |
 | LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the same two benches, alone |
 | O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff; every tuning point from an .ic 120 mV above VCM |
-| T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches as committed, each point from an .ic at half the amplitude that run O found there |
+| T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) on commit ef5e4e9 | the tuning and start-up benches, each tuning point from an .ic at half the amplitude that run O found there, 26 cycles a point |
+| S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles, truncated to 26 to 44 cycles by `analysis/tuning.py`'s `measure` | how the point that run T2 read as dead settles |
+| T3 | `signoff sim analysis/oscillator.toml tuning --samples 0 --out build/oscillator_t3` | the tuning bench as committed, 36 cycles a point |
+| F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
@@ -126,9 +129,11 @@ the rows so that no output track runs past its last block (run P, last step):
 ## Benches
 
 `benches/tuning.sp` runs five points log-spaced in ICTRL from 6 to 60 uA in one ngspice run,
-changing only the ICTRL source by `alter` between points. Every point starts from an .ic with
-OUTI 120 mV above VCM and runs 26 cycles of its expected period at ss (20 MHz at the bottom,
-140 MHz at the top) with a maximum step of a hundredth of it. `analysis/tuning.py` measures
+changing the ICTRL source by `alter` between points. Every point starts from an .ic with
+OUTQ at VCM and OUTI above it by half the amplitude that run O found there, the mean of the
+three corners (`benches/taco_range.sp`); a new .ic needs a `reset` of the deck at each point.
+Each point runs 36 cycles of its expected period at ss (20 MHz at the bottom, 140 MHz at the
+top) with a maximum step of a hundredth of it. `analysis/tuning.py` measures
 the last two windows of 10 cycles: the frequency, the amplitude of each output, the phase
 error from 90 degrees by a DFT over whole cycles, and the supply current at the top point
 with ICTRL counted in. A point whose windows differ by more than 2 %, that does not oscillate,
