@@ -8,7 +8,7 @@ bias block turns ICTRL into the tails' bias NB and makes VCM. The cell is laid o
 the primitives of release 1 and the OTA cells of doc/ota.md, and is signed off on its RC
 extraction.
 
-The figures come from these runs, made on 2026-12-24 with signoff 1.6c and ngspice 45:
+The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff 1.6c and ngspice 45:
 
 | Run | Command | Conditions |
 |---|---|---|
@@ -16,9 +16,9 @@ The figures come from these runs, made on 2026-12-24 with signoff 1.6c and ngspi
 | LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the same two benches, alone |
 | O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff; every tuning point from an .ic 120 mV above VCM |
 | T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) on commit ef5e4e9 | the tuning and start-up benches, each tuning point from an .ic at half the amplitude that run O found there, 26 cycles a point |
-| S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles, truncated to 26 to 44 cycles by `analysis/tuning.py`'s `measure` | how the point that run T2 read as dead settles |
-| T3 | `signoff sim analysis/oscillator.toml tuning --samples 0 --out build/oscillator_t3` | the tuning bench as committed, 36 cycles a point |
-| F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles |
+| S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles, measured on its last 20 cycles by `analysis/tuning.py`'s `measure`; then the same with the internal nodes saved, and with points 3 and 4 in turn | how the point that run T2 read as dead settles |
+| T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; its first try was cut off by a restart of the machine before it ended, after the tuning bench at ss |
+| F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
@@ -154,24 +154,49 @@ at 0.23 us, the hand figure tau ln 10, to within one cycle.
 
 ## Rows
 
-Run O ran both benches on the full RC extraction at tt, ss and ff. Its tuning points each
-started 120 mV above VCM; the committed deck starts each point at half the amplitude that run
-O found there (run T2). The figures are ranges over the three corners except where a corner
-is named; the table for each corner comes with run T2.
+Run T2 ran both benches on the full RC extraction at tt, ss and ff, each tuning point started
+at half the amplitude that run O found there and run for 26 cycles.
 
-| Row | Limit | Run O |
-|---|---|---|
-| tuning_low, f at 6 uA | at most 40 MHz | tt 21.75, ss 19.04, ff 24.9 MHz |
-| tuning_high, f at 60 uA | at least 120 MHz | tt 153.1, ss 128.2, ff 177.3 MHz |
-| tuning_covered, dead points | 0 | 0 at tt and ff; 1 at ss (point 4, OUTI 266 to 276 mVpp, the windows 3.6 % apart: not yet settled) |
-| amplitude, each output at each point | 150 to 400 mVpp | 220 to 313 mVpp at the live points; the dead point prints 0 |
-| quadrature_error_range | at most 4 degrees | at most 0.80 degrees at the live points; the dead point prints 180 |
-| supply_current_top | at most 1.5 mA | 0.652 to 0.723 mA |
-| settling, at 6 and 60 uA | at most 1 us | 0.024 to 0.21 us |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tuning_low, f at 6 uA (MHz) | at most 40 | 21.75 | 19.04 | 24.88 |
+| tuning_high, f at 60 uA (MHz) | at least 120 | 153.13 | 128.23 | 177.27 |
+| tuning_covered, dead points | 0 | 0 | 1 (point 4) | 0 |
+| amplitude, live points (mVpp) | 150 to 400 | 230.4 to 312.4 | 220.4 to 313.5; the dead point prints 0 | 240.8 to 312.3 |
+| quadrature_error_range, live points (degrees) | at most 4 | 0.155 to 0.742 | 0.110 to 0.471; the dead point prints 180 | 0.237 to 0.795 |
+| supply_current_top (mA) | at most 1.5 | 0.698 | 0.652 | 0.723 |
+| settling at 6 uA (us) | at most 1 | 0.183 | 0.210 | 0.161 |
+| settling at 60 uA (us) | at most 1 | 0.028 | 0.036 | 0.024 |
 
-On run O every row is met at tt and ff; at ss the dead point fails tuning_covered, amplitude
-and quadrature_error_range, though it was oscillating at 266 to 276 mVpp and still growing.
-That is why run T2 starts each point nearer its final amplitude.
+The five points of run T2 (MHz):
+
+| Corner | 6 uA | 10.6 uA | 19.0 uA | 33.7 uA | 60 uA |
+|---|---|---|---|---|---|
+| tt | 21.75 | 37.02 | 60.60 | 96.91 | 153.13 |
+| ss | 19.04 | 32.27 | 53.19 | dead | 128.23 |
+| ff | 24.88 | 41.83 | 68.99 | 111.69 | 177.27 |
+
+The start-up bench's final amplitudes (OUTI/OUTQ, mVpp) are 233.5/245.5 at 6 uA and
+301.0/312.2 at 60 uA at tt, 220.9/231.7 and 299.3/312.9 at ss, 240.8/252.6 and 302.5/312.4 at
+ff. Every row is met at tt and ff. At ss the fourth point fails tuning_covered, amplitude and
+quadrature_error_range: its OUTI grew from 268.4 to 275.8 mVpp between the two windows
+(2.7 %, against the 2 %). Run O, which started every point 120 mV above VCM, gave the same
+frequencies to 0.1 MHz and the same dead point (266 to 276 mVpp, 3.6 % apart).
+
+### Two amplitudes at ss and 33.7 uA
+
+The fourth point at ss does not settle to one amplitude. Run alone for 44 cycles from the
+deck's .ic (run S) it settles at 295.1/308.0 mVpp and 81.0 MHz, flat within 0.1 % from cycle
+26 to 44, with a phase error of 0.32 degrees; run after point 3 in the same deck it gives the
+same. In the first try of run T3, which runs the five points in turn for 36 cycles, it settled
+at 276.2/289.1 mVpp and 83.0 MHz and stayed flat over its last 100 ns. The operating points of
+the two runs differ by 4.7 mV at the limiter's first rectifying node. So the oscillator has two
+stable amplitudes at this point, chosen by how it starts, with a step of 2.5 % in frequency
+between them. Either is inside the amplitude row, but the tuning curve may then not be single
+valued, which a lock loop in release 3 would see. This is listed as `miss:taco:two_amplitudes`;
+the deck of run S reproduces the upper state and the tuning deck at ss the lower one. The
+mechanism is not found yet: the limiter's late turn-on (below) and the bias of its rectifiers
+are the first suspects.
 
 ## Planted faults
 
@@ -217,14 +242,15 @@ yet, so its corners do not count as closed.
 | Phase | Runs | CPU min | Wall | Section 9, pruned view |
 |---|---|---|---|---|
 | `.ci/run` whole (run C) | - | 42.4 | 16.6 min | 34 CPU min, 611 s, before the limiter and bias rows |
-| tuning, full extraction (run O) | 3 | 74.8 (24.7 to 25.5 a corner) | 46.6 min for run O | 20 |
-| start-up, full extraction (run O) | 3, two settings each | 116 (38.7 a corner) | in the same 46.6 min | 30 |
+| tuning, full extraction (run T2, 26 cycles a point) | 3 | 48.4 (15.8 to 16.5 a corner) | 36.5 min for run T2, alone on 8 cores | 20 |
+| start-up, full extraction (run T2) | 3, two settings each | 101.3 (32.6 to 35.1 a corner) | in the same 36.5 min | 30 |
 
-Run C shared the cores with run O, and run O's six runs shared them with run C and two
-others, so the wall times are long against the CPU. A tuning point at the top of the range
-costs about 250 CPU-s on the full extraction (run P), about 100 ms a step. On the full
-extraction the two benches cost 3.7 and 3.9 times section 9's figures for the pruned view,
-which agrees with its estimate of about 4. With the two spec faults and the clean run that
-signoff makes for them (nine more tuning runs, about 225 CPU-min) the oscillator would add
-about 415 CPU-min to CI, beyond the hour on 8 cores, so these benches run outside CI until
-the pruned view of cuarel: architecture, section 6.1 exists.
+Run O's figures, 74.8 CPU-min for tuning and 116 for start-up, came while it shared the cores
+with run C and two other runs, and are inflated by that. A tuning point at the top of the
+range costs about 250 CPU-s on the full extraction (run P), about 100 ms a step; the 36 cycles
+of the committed deck add about 40 % to run T2's tuning figure. On the full extraction the two
+benches cost 2.4 and 3.4 times section 9's figures for the pruned view, below its estimate of
+about 4. With the two spec faults and the clean run that signoff makes for them (nine more
+tuning runs, about 200 CPU-min) the oscillator would add about 370 CPU-min to CI, beyond the
+hour on 8 cores, so these benches run outside CI until the pruned view of cuarel:
+architecture, section 6.1 exists.
