@@ -122,9 +122,10 @@ until the quad and tuning benches exist.
        passes, and a settled signal never reads settle_us = 0. ``tests/test_oscillator_decks.py``
        runs the deck on a stand-in: a rise with a 100 ns time constant reads the hand figure
        of 0.23 us to within a cycle, and a stand-in that never starts fails. On the full
-       extraction the oscillator settles 0.024 to 0.21 us after the edge at tt, ss and ff and
-       both ends of the range, at 221 to 313 mVpp (run O of doc/taco.md). The settling row
-       stays on the pending list while the bench runs outside CI.
+       extraction the oscillator settles 0.024 to 0.210 us after the edge at tt, ss and ff
+       and both ends of the range, at 220.9 to 312.9 mVpp (run T2 of doc/taco.md; run O
+       gave 0.024 to 0.21 us and 221 to 313 mVpp). The settling row stays on the pending
+       list while the bench runs outside CI.
    * - L3
      - With one OTA cell for OTA1 and OTA2, halving W in OTA1 halves it in both. A top
        point that stops oscillating voided the run instead of failing it, and a wide margin
@@ -220,9 +221,14 @@ until the quad and tuning benches exist.
      - cuarel: architecture, section 6.2. A quad sample counts only when both outputs lie
        inside 150 to 400 mVpp and its last two windows agree within 2%. Otherwise it reads
        phase_err_deg = 180.
-     - not built yet: a rule of the quad bench, which is open on the pending list as
-       build:r2:quad_sustained. Its post-script tests (a decaying and a dead synthetic
-       pair of outputs both read 180) land with the bench.
+     - open for the quad bench, which is not built yet (build:r2:quad_sustained). The
+       tuning bench already holds the same rule: ``analysis/tuning.py`` counts a point as
+       dead when it does not oscillate, when its last two windows differ by more than 2 % or
+       when it does not rise above the point below, and prints 0 MHz, 0 mVpp and 180
+       degrees for it (``tests/test_tuning_post.py``: a dead stand-in reads five dead points
+       and 180 degrees). On the extraction this rule read the ss point at 33.7 uA, still
+       growing by 2.7 %, as dead (run T2 of doc/taco.md). The quad bench's own post-script
+       tests (a decaying and a dead synthetic pair of outputs both read 180) land with it.
    * - Q2
      - The quadrature row names no frequency, but quad ran only at the 80 MHz setting.
        With phi = W0/w2 - 1/A2 and gm/I about 1.2 times higher at 40 MHz, the 1/A2 term
@@ -232,8 +238,8 @@ until the quad and tuning benches exist.
      - cuarel: architecture, sections 3 and 6.2, and the locked row quadrature_error_range.
        The tuning bench prints phase_err_deg at every point of every corner, and quad runs
        every sample at both ends of the range in one ngspice run.
-     - not built yet: rules of the tuning and quad benches, open on the pending list as
-       build:r2:quad_over_range. The sizing prints phi at five points of the range at every corner
+     - open for the quad bench, which is not built yet (build:r2:quad_over_range); the
+       tuning bench's part is built and runs outside CI. The sizing prints phi at five points of the range at every corner
        and confirms the case: phi is largest at ICTRL_min (2.84 against 2.49 degrees at tt, 3.48
        against 2.91 at ff), and the transient of the schematic oscillator agrees within 0.15
        degrees (``make study``, doc/sizing.md). On the extracted OTA cells phi is largest at
@@ -241,8 +247,10 @@ until the quad and tuning benches exist.
        of the range must be measured. The tuning post script ``analysis/tuning.py`` prints phase_err_deg
        at every point and 180 for a dead one (``tests/test_tuning_post.py``), and
        ``benches/tuning.sp`` runs it at five points of the range on cuarel_taco's extraction
-       (``make taco-osc``, outside CI). On run O the phase error stays at or below 0.80 degrees at every live point of every
-       corner; one ss point had not settled and read as dead (doc/taco.md, section Rows). The quad bench, which holds the mismatch
+       (``make taco-osc``, outside CI). On run T2 the phase error stays within 0.110 to 0.795
+       degrees at every live point of every corner; the ss point at 33.7 uA had not settled and read as dead (doc/taco.md, section
+       Rows). That point settles at two amplitudes, 0.32 degrees in the upper one (run S),
+       listed as ``miss:taco:two_amplitudes``. The quad bench, which holds the mismatch
        half of the case, is not built yet.
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail
