@@ -18,7 +18,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) on commit ef5e4e9 | the tuning and start-up benches, each tuning point from an .ic at half the amplitude that run O found there, 26 cycles a point |
 | S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles, measured on its last 20 cycles by `analysis/tuning.py`'s `measure`; then the same with the internal nodes saved, and with points 3 and 4 in turn | how the point that run T2 read as dead settles |
 | T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; its first try was cut off by a restart of the machine before it ended, after the tuning bench at ss |
-| F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles |
+| F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; not made: the first try was cut off by a restart of the machine, and the second was stopped after 20 minutes, with the tuning points costing about three times run T2's CPU a point while twelve ngspice runs shared the 8 cores, to leave them to run T3 |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
@@ -209,7 +209,8 @@ are the first suspects.
 Equation (4) on the study's schematics predicted 139.3 MHz at ss for the half-width fault
 (doc/sizing.md); on the extraction the damping at the top goes negative first, so the fault
 is caught by the dead top point rather than by the frequency. The whole fault run
-(`make taco-osc-faults`) has not been made on the final layout.
+(`make taco-osc-faults`, run F) has not been made on the final layout, so both spec entries
+rest on run P's points.
 
 The open limiter changes the amplitude little, because the drawn limiter does little in the
 oscillator: with it, ss gives 215 to 231 mVpp at 6 uA and 299 to 313 mVpp at 60 uA (run P),
