@@ -227,7 +227,8 @@ until the quad and tuning benches exist.
        when it does not rise above the point below, and prints 0 MHz, 0 mVpp and 180
        degrees for it (``tests/test_tuning_post.py``: a dead stand-in reads five dead points
        and 180 degrees). On the extraction this rule read the ss point at 33.7 uA, still
-       growing by 2.7 %, as dead (run T2 of doc/taco.md). The quad bench's own post-script
+       growing by 2.7 %, as dead (run T2 of doc/taco.md); at 36 cycles it settles and
+       counts (run T3). The quad bench's own post-script
        tests (a decaying and a dead synthetic pair of outputs both read 180) land with it.
    * - Q2
      - The quadrature row names no frequency, but quad ran only at the 80 MHz setting.
@@ -247,11 +248,14 @@ until the quad and tuning benches exist.
        of the range must be measured. The tuning post script ``analysis/tuning.py`` prints phase_err_deg
        at every point and 180 for a dead one (``tests/test_tuning_post.py``), and
        ``benches/tuning.sp`` runs it at five points of the range on cuarel_taco's extraction
-       (``make taco-osc``, outside CI). On run T2 the phase error stays within 0.110 to 0.795
-       degrees at every live point of every corner; the ss point at 33.7 uA had not settled and read as dead (doc/taco.md, section
-       Rows). That point settles at two amplitudes, 0.32 degrees in the upper one (run S),
-       listed as ``miss:taco:two_amplitudes``. The quad bench, which holds the mismatch
-       half of the case, is not built yet.
+       (``make taco-osc``, outside CI). On the full extraction (run T3 of doc/taco.md, 36
+       cycles a point) the phase error is 0.099 to 0.795 degrees over every point of tt, ss
+       and ff, largest in the middle of the range at ff, and no point is dead. That is well
+       below the 2.2 to 3.5 degrees that the sizing and run T of doc/ota.md predicted; the
+       difference has not been studied. At ss and 33.7 uA the
+       oscillator settles at two amplitudes by how it starts (0.46 degrees in the lower, 0.32
+       in the upper, runs T3 and S), listed as ``miss:taco:two_amplitudes``. The quad bench,
+       which holds the mismatch half of the case, is not built yet.
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail
        margin raised VCM by half the amplitude. At 400 mVpp, VSG_p = 0.95 V, VGS_n = 0.65 V

@@ -13,11 +13,12 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | Run | Command | Conditions |
 |---|---|---|
 | C | `.ci/run` on a clean clone of commit 3d660cd (`make test`, with `signoff run signoff/taco.toml`) | DRC, LVS and RC extraction of the limiter, the bias and cuarel_taco; benches `limiter` and `bias` at tt, ss (high R and C) and ff (low R and C), 1.4 V, 27 C; the open limiter LVS fault |
+| C2 | `.ci/run` on a clean clone of commit 010740b | as run C, in 1804 s while run T3 shared the cores |
 | LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the same two benches, alone |
 | O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff; every tuning point from an .ic 120 mV above VCM |
 | T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) on commit ef5e4e9 | the tuning and start-up benches, each tuning point from an .ic at half the amplitude that run O found there, 26 cycles a point |
 | S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles, measured on its last 20 cycles by `analysis/tuning.py`'s `measure`; then the same with the internal nodes saved, and with points 3 and 4 in turn | how the point that run T2 read as dead settles |
-| T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; its first try was cut off by a restart of the machine before it ended, after the tuning bench at ss |
+| T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; a first try was cut off by a restart of the machine after the tuning bench at ss, the second ran whole in 101 min, sharing the cores with the first 20 minutes of run F, with run C2 and with probes |
 | F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; not made: the first try was cut off by a restart of the machine, and the second was stopped after 20 minutes, with the tuning points costing about three times run T2's CPU a point while twelve ngspice runs shared the 8 cores, to leave them to run T3 |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
@@ -154,34 +155,46 @@ at 0.23 us, the hand figure tau ln 10, to within one cycle.
 
 ## Rows
 
-Run T2 ran both benches on the full RC extraction at tt, ss and ff, each tuning point started
-at half the amplitude that run O found there and run for 26 cycles.
+Run T3 ran the tuning bench as committed, 36 cycles a point, on the full RC extraction at tt,
+ss and ff, with the rows as `make taco-osc` printed them. Its start-up bench gave run T2's figures to
+within 1 ns and 0.1 mVpp.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tuning_low, f at 6 uA (MHz) | at most 40 | 21.75 | 19.04 | 24.88 |
-| tuning_high, f at 60 uA (MHz) | at least 120 | 153.13 | 128.23 | 177.27 |
-| tuning_covered, dead points | 0 | 0 | 1 (point 4) | 0 |
-| amplitude, live points (mVpp) | 150 to 400 | 230.4 to 312.4 | 220.4 to 313.5; the dead point prints 0 | 240.8 to 312.3 |
-| quadrature_error_range, live points (degrees) | at most 4 | 0.155 to 0.742 | 0.110 to 0.471; the dead point prints 180 | 0.237 to 0.795 |
+| tuning_low, f at 6 uA (MHz) | at most 40 | 21.72 | 19.01 | 24.88 |
+| tuning_high, f at 60 uA (MHz) | at least 120 | 153.14 | 128.26 | 177.26 |
+| tuning_covered, dead points | 0 | 0 | 0 | 0 |
+| amplitude, each output at each point (mVpp) | 150 to 400 | 230.8 to 312.2 | 220.7 to 312.9 | 240.8 to 312.4 |
+| quadrature_error_range (degrees) | at most 4 | 0.158 to 0.733 | 0.099 to 0.463 | 0.238 to 0.795 |
 | supply_current_top (mA) | at most 1.5 | 0.698 | 0.652 | 0.723 |
 | settling at 6 uA (us) | at most 1 | 0.183 | 0.210 | 0.161 |
 | settling at 60 uA (us) | at most 1 | 0.028 | 0.036 | 0.024 |
 
-The five points of run T2 (MHz):
+Every row is met at every corner.
 
-| Corner | 6 uA | 10.6 uA | 19.0 uA | 33.7 uA | 60 uA |
+![Frequency and amplitude against ICTRL](img/taco_tuning.png)
+
+![Start-up at ss and 6 uA](img/taco_startup.png)
+
+The plots are drawn by `doc/taco_plots.py` (`make taco-plots`) from run T3's values.csv and its
+start-up waveform at ss and ICTRL_min; the grey lines are the limits of tuning_low,
+tuning_high and amplitude. The five points of run T3 (MHz):
+
+| Corner | 6 uA | 10.7 uA | 19.0 uA | 33.7 uA | 60 uA |
 |---|---|---|---|---|---|
-| tt | 21.75 | 37.02 | 60.60 | 96.91 | 153.13 |
-| ss | 19.04 | 32.27 | 53.19 | dead | 128.23 |
-| ff | 24.88 | 41.83 | 68.99 | 111.69 | 177.27 |
+| tt | 21.72 | 36.95 | 60.48 | 96.91 | 153.14 |
+| ss | 19.01 | 32.23 | 53.10 | 82.77 | 128.26 |
+| ff | 24.88 | 41.83 | 68.99 | 111.69 | 177.26 |
 
-The start-up bench's final amplitudes (OUTI/OUTQ, mVpp) are 233.5/245.5 at 6 uA and
-301.0/312.2 at 60 uA at tt, 220.9/231.7 and 299.3/312.9 at ss, 240.8/252.6 and 302.5/312.4 at
-ff. Every row is met at tt and ff. At ss the fourth point fails tuning_covered, amplitude and
-quadrature_error_range: its OUTI grew from 268.4 to 275.8 mVpp between the two windows
-(2.7 %, against the 2 %). Run O, which started every point 120 mV above VCM, gave the same
-frequencies to 0.1 MHz and the same dead point (266 to 276 mVpp, 3.6 % apart).
+The start-up bench's final amplitudes (OUTI/OUTQ, mVpp, run T3) are 233.5/245.5 at 6 uA and
+301.0/312.2 at 60 uA at tt, 220.9/231.7 and 299.2/312.8 at ss, 240.8/252.6 and 302.5/312.4 at
+ff.
+
+Run T2, at 26 cycles a point, gave the same frequencies to within 0.2 % and the same rows at
+tt and ff, but read the fourth point at ss as dead: its OUTI grew from 268.4 to 275.8 mVpp
+between the two windows (2.7 %, against the 2 %). Run O, which started every point 120 mV
+above VCM, read the same point as dead (266 to 276 mVpp, 3.6 % apart). At 36 cycles the point
+settles at 276.3/289.1 mVpp and 82.77 MHz (run T3).
 
 ### Two amplitudes at ss and 33.7 uA
 
