@@ -252,9 +252,7 @@ until the quad and tuning benches exist.
        cycles a point) the phase error is 0.099 to 0.795 degrees over every point of tt, ss
        and ff, largest in the middle of the range at ff, and no point is dead. That is well
        below the 2.2 to 3.5 degrees that the sizing and run T of doc/ota.md predicted; the
-       difference has not been studied. At ss and 33.7 uA the
-       oscillator settles at two amplitudes by how it starts (0.46 degrees in the lower, 0.32
-       in the upper, runs T3 and S), listed as ``miss:taco:two_amplitudes``. The quad bench,
+       difference has not been studied. The quad bench,
        which holds the mismatch half of the case, is not built yet.
    * - H1
      - The first headroom inequality assumed VCM = VGS_n + Vdsat_tail while the tail

@@ -17,7 +17,8 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the same two benches, alone |
 | O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff; every tuning point from an .ic 120 mV above VCM |
 | T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) on commit ef5e4e9 | the tuning and start-up benches, each tuning point from an .ic at half the amplitude that run O found there, 26 cycles a point |
-| S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles, measured on its last 20 cycles by `analysis/tuning.py`'s `measure`; then the same with the internal nodes saved, and with points 3 and 4 in turn | how the point that run T2 read as dead settles |
+| S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles in a copy of the run folder without signoff's `.spiceinit`, measured on its last 20 cycles by `analysis/tuning.py`'s `measure` | void, see "The ss point at 33.7 uA run alone"; kept for the record |
+| A | the deck of run T3 at ss restricted to point 4 and run for 60 cycles, with signoff's `.spiceinit`; beside it, without a `.spiceinit`, the same deck for 100 cycles, and points 1 to 3 | the check of run S |
 | T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; a first try was cut off by a restart of the machine after the tuning bench at ss, the second ran whole in 101 min, sharing the cores with the first 20 minutes of run F, with run C2 and with probes |
 | F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; not made: the first try was cut off by a restart of the machine, and the second was stopped after 20 minutes, with the tuning points costing about three times run T2's CPU a point while twelve ngspice runs shared the 8 cores, to leave them to run T3 |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
@@ -196,20 +197,21 @@ between the two windows (2.7 %, against the 2 %). Run O, which started every poi
 above VCM, read the same point as dead (266 to 276 mVpp, 3.6 % apart). At 36 cycles the point
 settles at 276.3/289.1 mVpp and 82.77 MHz (run T3).
 
-### Two amplitudes at ss and 33.7 uA
+### The ss point at 33.7 uA run alone
 
-The fourth point at ss does not settle to one amplitude. Run alone for 44 cycles from the
-deck's .ic (run S) it settles at 295.1/308.0 mVpp and 81.0 MHz, flat within 0.1 % from cycle
-26 to 44, with a phase error of 0.32 degrees; run after point 3 in the same deck it gives the
-same. In the first try of run T3, which runs the five points in turn for 36 cycles, it settled
-at 276.2/289.1 mVpp and 83.0 MHz and stayed flat over its last 100 ns. The operating points of
-the two runs differ by 4.7 mV at the limiter's first rectifying node. So the oscillator has two
-stable amplitudes at this point, chosen by how it starts, with a step of 2.5 % in frequency
-between them. Either is inside the amplitude row, but the tuning curve may then not be single
-valued, which a lock loop in release 3 would see. This is listed as `miss:taco:two_amplitudes`;
-the deck of run S reproduces the upper state and the tuning deck at ss the lower one. The
-mechanism is not found yet: the limiter's late turn-on (below) and the bias of its rectifiers
-are the first suspects.
+Run T2 read the fourth point at ss as dead, and run S, the same deck restricted to that point,
+settled at 295.1/308.0 mVpp and 81.0 MHz, against 276.2/289.1 mVpp and 82.8 MHz for the point
+inside the five-point deck (run T3). That looked like two stable amplitudes chosen by the
+start. It is not: run S was made in a copy of the run folder without a `.spiceinit` (the
+project's, and the one signoff writes for its runs, both `set ngbehavior=hsa`), so ngspice
+read the kit's models otherwise. The same copy reproduced run S to 0.1 mVpp and also moved
+points 1 to 3 (point 1: 240.1 against 220.8 mVpp, 18.33 against 19.01 MHz). With the
+`.spiceinit` in place the point run alone for 60 cycles (run A) gives the waveform of run T3's
+fourth point window for window, and settles at 276.3/289.2 mVpp and 82.75 MHz from cycle 30 to
+50. A deck run outside signoff must therefore carry a `.spiceinit`, as `analysis/limiter/probe.sh`
+and the tests' decks do; run S's figures are void. Runs P and D were also made on copied
+decks, and whether each carried a `.spiceinit` is not recorded, so their figures may be off
+by as much; run F checks the faults of run P through signoff.
 
 ## Planted faults
 
