@@ -137,11 +137,14 @@ until the quad and tuning benches exist.
        kept.
      - covered outside CI. The fault is a ``[[fault]]`` of ``analysis/oscillator.toml``
        (``tests/faults/ota1_half_w.patch``), run with the oscillator benches by ``make
-       taco-osc-faults``. On the full extraction at ss the half-width OTA1 stops the top
-       point: OUTI falls from 119 to 72 mVpp over the run, so f_high reads 0 MHz and
-       tuning_high fails (run P of doc/taco.md). A dead point prints numbers, so the fault is a
-       failed row, not a void run. The whole fault run on the final layout is still to be made
-       (``build:r2:fault_ota1_half_w``). OTA1 and OTA2 are two cells,
+       taco-osc-faults``. On the final layout's full extraction the half-width OTA1 stops the
+       top point at tt and ss: at ss OUTI falls from 192 to 79 mVpp over 30 cycles at 138.3
+       MHz, so f_high reads 0 MHz and tuning_high fails (run F of doc/taco.md, the post
+       script on the fault's run folders). A dead point prints numbers, so the fault is a
+       failed row, not a void run. The decaying top runs at 138.3 MHz against equation (4)'s
+       139.3, which would pass the row: the dead point, not the frequency, catches it.
+       Signoff's fault check stopped at its 60-minute time-out before ff, so the entry has
+       no verdict yet (``build:r2:fault_ota1_half_w``). OTA1 and OTA2 are two cells,
        ``cuarel_ota1`` and ``cuarel_ota2``, drawn by ``blocks/ota.tcl`` from one parameter
        list each in ``blocks/otas.tcl``. A change to OTA1's list draws its own primitives and
        its own SPICE view and leaves OTA2's cell as it is (``tests/ota.test`` and the

@@ -20,7 +20,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles in a copy of the run folder without signoff's `.spiceinit`, measured on its last 20 cycles by `analysis/tuning.py`'s `measure` | void, see "The ss point at 33.7 uA run alone"; kept for the record |
 | A | the deck of run T3 at ss restricted to point 4 and run for 60 cycles, with signoff's `.spiceinit`; beside it, without a `.spiceinit`, the same deck for 100 cycles, and points 1 to 3 | the check of run S |
 | T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; a first try was cut off by a restart of the machine after the tuning bench at ss, the second ran whole in 101 min, sharing the cores with the first 20 minutes of run F, with run C2 and with probes |
-| F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; not made: the first try was cut off by a restart of the machine, and the second was stopped after 20 minutes, with the tuning points costing about three times run T2's CPU a point while twelve ngspice runs shared the 8 cores, to leave them to run T3 |
+| F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; two earlier tries were cut off, one by a restart of the machine and one to leave the cores to run T3; the third ran tt and ss and then stopped at signoff's time-out |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
@@ -217,22 +217,34 @@ by as much; run F checks the faults of run P through signoff.
 
 | Fault | Entry | Run | Result |
 |---|---|---|---|
-| OTA1's pair at half width | spec:tuning_high, `analysis/oscillator.toml` | P at ss, point 5 | caught: the top point stops oscillating (OUTI 119, 90 and 72 mVpp in the three thirds of the run), so f_high reads 0 MHz and the row fails |
-| limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C | caught by LVS |
-| limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | P at ss, points 1 and 5 | not caught: 220 and 224 mVpp at 6 uA, 291 and 297 mVpp at 60 uA, inside 150 to 400 mVpp |
+| OTA1's pair at half width | spec:tuning_high, `analysis/oscillator.toml` | F at tt and ss | caught at both: the top point stops oscillating, so f_high reads 0 MHz and the row fails; at ss the fourth point dies too |
+| limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C, C2 | caught by LVS |
+| limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | F at tt and ss | not caught: 219.9 to 310.1 mVpp over every point of both corners, inside 150 to 400 mVpp |
 
-Equation (4) on the study's schematics predicted 139.3 MHz at ss for the half-width fault
-(doc/sizing.md); on the extraction the damping at the top goes negative first, so the fault
-is caught by the dead top point rather than by the frequency. The whole fault run
-(`make taco-osc-faults`, run F) has not been made on the final layout, so both spec entries
-rest on run P's points.
+Run F ran `make taco-osc-faults` on the final layout. Each fault re-runs the tuning bench on
+its patched copy, two corners at a time; on this host one round took about an hour, and
+signoff stopped both faults at its 60-minute time-out after tt and ss, so its fault check ended
+in an error, not a verdict, and ff was not run. The figures above come from
+`python3 -m analysis.tuning --dir` on the two corners' run folders, the post script that
+signoff runs. `analysis/oscillator.toml` now sets patience 9; the fault run has not been
+repeated with it.
+
+With OTA1 at half width the live points fall in amplitude as the frequency rises (ss: 203/221,
+192/211 and 176/197 mVpp at the first three points), and the top point decays: at ss OUTI
+reads 192, 109 and 79 mVpp in three windows of 10 cycles, at 138.3 MHz in the last; at tt 184,
+121, 96 and 82 mVpp at 166.0 MHz. Equation (4) on the study's schematics predicted 139.3 MHz at
+ss (doc/sizing.md), 0.7 % from the decaying frequency, and 138 MHz would pass tuning_high: the
+fault is caught because the damping at the top goes negative, not by the frequency.
 
 The open limiter changes the amplitude little, because the drawn limiter does little in the
-oscillator: with it, ss gives 215 to 231 mVpp at 6 uA and 299 to 313 mVpp at 60 uA (run P),
-about what the OTAs' own compression gives without it. Its DC edges sit at 50 to 87 mV
-(doc/limiter.md), but each rectifying drain must swing by about a pfet threshold on the
-current beyond the reference, a few uA into its 64 output gates and the layout's wiring, so
-it turns on too late in each cycle. This is listed as `miss:limiter:late`.
+oscillator: with it, ss gives 220.7 to 312.9 mVpp (run T3), and without it 219.9 to 297.1 mVpp
+(run F), about what the OTAs' own compression gives. Without it the frequency at ss rises by
+3 to 6 % (132.2 against 128.3 MHz at the top), which points to the limiter's capacitance on
+node 1; at its DC edges it clamps little. Its DC edges sit at 50 to 87 mV (doc/limiter.md), but each
+rectifying drain must swing by about a pfet threshold on the current beyond the reference, a
+few uA into its 64 output gates and the layout's wiring, so it turns on too late in each cycle.
+This is listed as `miss:limiter:late`, and the uncaught amplitude entry as
+`miss:fault:limiter_open_amplitude`.
 
 ## Crossings
 
