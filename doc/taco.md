@@ -22,6 +22,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; a first try was cut off by a restart of the machine after the tuning bench at ss, the second ran whole in 101 min, sharing the cores with the first 20 minutes of run F, with run C2 and with probes |
 | F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; two earlier tries were cut off, one by a restart of the machine and one to leave the cores to run T3; the third ran tt and ss and then stopped at signoff's time-out |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
+| XS | `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner CORNER` on commit e55a26a | the start-up bench on the full RC extraction at ss, -40 C (high R and C) and at ff, 125 C, 1.33 V (low R and C) |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
 
@@ -262,8 +263,24 @@ Hot, the limiter's starved diodes leak enough to take about half of the damping 
 bottom of the range (`miss:limiter:crossings`). Cold, the two lvt diodes of the VCM divider
 follow the threshold down, where the OTAs' window does not (`miss:bias:vcm_cold`); the sizing
 study already found the cold ss corner short of headroom at 400 mVpp
-(`miss:headroom:ss_cold_top`). The oscillator's own benches have not run at the crossings
-yet, so its corners do not count as closed.
+(`miss:headroom:ss_cold_top`).
+
+The oscillator's start-up bench ran on the full extraction at the two hardest crossings (run
+XS, `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner CORNER`):
+
+| Crossing | ICTRL | f (MHz) | OUTI, OUTQ (mVpp) | Result |
+|---|---|---|---|---|
+| ss, -40 C | 6 uA | 22.0 | 124.7, 130.7 | fails amplitude and settling: OUTI falls from 213 mVpp to 124.7 by 2 us, the last window 1.3 % below the one before |
+| ss, -40 C | 60 uA | 140.8 | 171.1, 182.4 | inside 150 to 400 mVpp |
+| ff, 125 C, 1.33 V | 6 uA | 26.2 | 214.2, 212.9 | inside 150 to 400 mVpp |
+| ff, 125 C, 1.33 V | 60 uA | FF_HOT_MAX |
+
+The figures are those of the last windows of 10 cycles in each waveform; the start-up post
+script stops at the first failing point, so it printed no settling time at ss and -40 C. Cold
+and at the bottom of the range the oscillator settles at 125 mVpp: the extracted OTAs leave a
+b/W0 of 0.022 there (`miss:damping:crossings`), which points to a loop that reaches zero net
+gain at a smaller swing. It is listed as `miss:taco:ss_cold_amplitude`. The tuning bench and the other two
+crossings have not run, so the oscillator's corners do not count as closed.
 
 ## Bench minutes
 
