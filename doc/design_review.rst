@@ -125,7 +125,9 @@ until the quad and tuning benches exist.
        extraction the oscillator settles 0.024 to 0.210 us after the edge at tt, ss and ff
        and both ends of the range, at 220.9 to 312.9 mVpp (run T2 of doc/taco.md; run O
        gave 0.024 to 0.21 us and 221 to 313 mVpp). The settling row stays on the pending
-       list while the bench runs outside CI.
+       list while the bench runs outside CI. Beyond the corners, at ss and -40 C, the bench
+       fails at ICTRL_min: the oscillator settles at 124.7 mVpp, and the post script exits
+       non-zero rather than print a settling time (run XS, ``miss:taco:ss_cold_amplitude``).
    * - L3
      - With one OTA cell for OTA1 and OTA2, halving W in OTA1 halves it in both. A top
        point that stops oscillating voided the run instead of failing it, and a wide margin
