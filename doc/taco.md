@@ -272,12 +272,13 @@ XS, `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner
 |---|---|---|---|---|
 | ss, -40 C | 6 uA | 22.0 | 124.7, 130.7 | fails amplitude and settling: OUTI falls from 213 mVpp to 124.7 by 2 us, the last window 1.3 % below the one before |
 | ss, -40 C | 60 uA | 140.8 | 171.1, 182.4 | inside 150 to 400 mVpp |
-| ff, 125 C, 1.33 V | 6 uA | 26.2 | 214.2, 212.9 | inside 150 to 400 mVpp |
-| ff, 125 C, 1.33 V | 60 uA | FF_HOT_MAX |
+| ff, 125 C, 1.33 V | 6 uA | 26.2 | 214.2, 212.9 | met: settles in 0.147 us |
+| ff, 125 C, 1.33 V | 60 uA | 174.1 | 292.5, 290.4 | met: settles in 0.023 us |
 
-The figures are those of the last windows of 10 cycles in each waveform; the start-up post
-script stops at the first failing point, so it printed no settling time at ss and -40 C. Cold
-and at the bottom of the range the oscillator settles at 125 mVpp: the extracted OTAs leave a
+The figures are those of the last windows of 10 cycles in each waveform; the settling times
+are the post script's. It stops at the first failing point, so it printed no settling time at
+ss and -40 C. Hot, the limiter's leakage (run X) still leaves the start-up rows met. Cold and at the bottom
+of the range the oscillator settles at 125 mVpp: the extracted OTAs leave a
 b/W0 of 0.022 there (`miss:damping:crossings`), which points to a loop that reaches zero net
 gain at a smaller swing. It is listed as `miss:taco:ss_cold_amplitude`. The tuning bench and the other two
 crossings have not run, so the oscillator's corners do not count as closed.
