@@ -17,7 +17,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | LB | `signoff sim signoff/taco.toml limiter bias --samples 0` | the same two benches, alone |
 | O | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) | the tuning and start-up benches on the full RC extraction of cuarel_taco at tt, ss and ff; every tuning point from an .ic 120 mV above VCM |
 | T2 | `make taco-osc` (`signoff sim analysis/oscillator.toml tuning startup --samples 0`) on commit ef5e4e9 | the tuning and start-up benches, each tuning point from an .ic at half the amplitude that run O found there, 26 cycles a point |
-| S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles in a copy of the run folder without signoff's `.spiceinit`, measured on its last 20 cycles by `analysis/tuning.py`'s `measure` | void, see "The ss point at 33.7 uA run alone"; kept for the record |
+| S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles in a copy of the run folder without a `.spiceinit`, measured on its last 20 cycles by `analysis/tuning.py`'s `measure` | void, see "The ss point at 33.7 uA run alone"; kept for the record |
 | A | the deck of run T3 at ss restricted to point 4 and run for 60 cycles, with signoff's `.spiceinit`; beside it, without a `.spiceinit`, the same deck for 100 cycles, and points 1 to 3 | the check of run S |
 | T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; a first try was cut off by a restart of the machine after the tuning bench at ss, the second ran whole in 101 min, sharing the cores with the first 20 minutes of run F, with run C2 and with probes |
 | F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; two earlier tries were cut off, one by a restart of the machine and one to leave the cores to run T3; the third ran tt and ss and then stopped at signoff's time-out |
@@ -241,7 +241,7 @@ The open limiter changes the amplitude little, because the drawn limiter does li
 oscillator: with it, ss gives 220.7 to 312.9 mVpp (run T3), and without it 219.9 to 297.1 mVpp
 (run F), about what the OTAs' own compression gives. Without it the frequency at ss rises by
 3 to 6 % (132.2 against 128.3 MHz at the top), which points to the limiter's capacitance on
-node 1; at its DC edges it clamps little. Its DC edges sit at 50 to 87 mV (doc/limiter.md), but each
+node 1. Its DC edges sit at 50 to 87 mV (doc/limiter.md), but each
 rectifying drain must swing by about a pfet threshold on the current beyond the reference, a
 few uA into its 64 output gates and the layout's wiring, so it turns on too late in each cycle.
 This is listed as `miss:limiter:late`, and the uncaught amplitude entry as
