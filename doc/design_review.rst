@@ -128,6 +128,8 @@ until the quad and tuning benches exist.
        list while the bench runs outside CI. Beyond the corners, at ss and -40 C, the bench
        fails at ICTRL_min: the oscillator settles at 124.7 mVpp, and the post script exits
        non-zero rather than print a settling time (run XS, ``miss:taco:ss_cold_amplitude``).
+       At ss with low R and C and at ff with high R and C it settles within 0.192 and 0.175
+       us at 187.0 to 382.6 mVpp (run XS2).
    * - L3
      - With one OTA cell for OTA1 and OTA2, halving W in OTA1 halves it in both. A top
        point that stops oscillating voided the run instead of failing it, and a wide margin
@@ -140,14 +142,13 @@ until the quad and tuning benches exist.
      - covered outside CI. The fault is a ``[[fault]]`` of ``analysis/oscillator.toml``
        (``tests/faults/ota1_half_w.patch``), run with the oscillator benches by ``make
        taco-osc-faults``. On the final layout's full extraction the half-width OTA1 stops the
-       top point at tt and ss: at ss OUTI falls from 192 to 79 mVpp over 30 cycles at 138.3
-       MHz, so f_high reads 0 MHz and tuning_high fails (run F of doc/taco.md, the post
-       script on the fault's run folders). A dead point prints numbers, so the fault is a
-       failed row, not a void run. The decaying top runs at 138.3 MHz against equation (4)'s
-       139.3, which would pass the row: the dead point, not the frequency, catches it.
-       Signoff's fault check stopped at its 60-minute time-out before ff, so the entry has
-       no verdict yet (``build:r2:fault_ota1_half_w``). OTA1 and OTA2 are two cells,
-       ``cuarel_ota1`` and ``cuarel_ota2``, drawn by ``blocks/ota.tcl`` from one parameter
+       top point at tt, ss and ff: at ss OUTI falls from 192 to 79 mVpp over 30 cycles at
+       138.3 MHz, so f_high reads 0 MHz and tuning_high fails at all three corners (run G of
+       doc/taco.md, the fault's own signoff report; run F gave the same at tt and ss before
+       signoff's time-out stopped it). A dead point prints numbers, so the fault is a failed
+       row, not a void run. The decaying top runs at 138.3 MHz against equation (4)'s 139.3,
+       which would pass the row: the dead point, not the frequency, catches it. OTA1 and
+       OTA2 are two cells, ``cuarel_ota1`` and ``cuarel_ota2``, drawn by ``blocks/ota.tcl`` from one parameter
        list each in ``blocks/otas.tcl``. A change to OTA1's list draws its own primitives and
        its own SPICE view and leaves OTA2's cell as it is (``tests/ota.test`` and the
        rebuilt check of ``make taco``). Equation (4) predicts f_high = 139.3 MHz at ss with

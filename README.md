@@ -58,6 +58,7 @@ oscillator's datasheet are in `doc/taco.md`.
 | `make crossings-taco` | the OTA, limiter and bias benches on the extraction once beyond the corners (outside CI) |
 | `make taco-osc` | the tuning and start-up benches of cuarel_taco on its full RC extraction at tt, ss and ff (outside CI) |
 | `make taco-osc-faults` | the planted faults with the oscillator benches: OTA1's pair at half width and the open limiter (outside CI) |
+| `signoff sim analysis/crossings_oscillator.toml BENCH --samples 0 --corner NAME` | the oscillator's tuning or start-up bench on the full RC extraction at one corner beyond the specification (outside CI, about an hour of CPU) |
 | `make taco-plots` | the plots of `doc/taco.md` from the last `make taco-osc` |
 | `make rules` | runs the layout rule script on the GDS of every swept instance |
 | `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off, the mim_value stand-in and the sizing study, and ends with `N passed, N failed` |

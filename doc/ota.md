@@ -255,8 +255,10 @@ The two benches ran once on the extraction beyond the corners (run X, headroom a
 The range covers 40 to 120 MHz and phi stays under 4 degrees at every crossing. b/W0 stays
 positive, so the oscillator still starts, but it leaves the aim of 0.05 to 0.1 at three
 crossings: 0.022 at cold ss, 0.036 at ff with high C, and 0.105 at hot ff with a low supply.
-That is listed as `miss:damping:crossings` until the start-up bench shows the settling at
-those conditions.
+That is listed as `miss:damping:crossings`. On the full extraction of cuarel_taco the start-up
+and tuning benches hold their rows at both ff crossings and at ss with low R and C, and at cold
+ss the oscillation sustains below 150 mVpp at the bottom of the range and does not settle
+within the tuning bench's 36 cycles (runs XS, XS2 and XT of doc/taco.md), so the row stays.
 
 Cold ss breaks the headroom at the top of the range, as the study found: OTA2 sits 35.0 mV in
 triode at 400 mVpp (51 mV on the study's schematics). With a 200 mVpp swing every finger

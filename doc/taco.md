@@ -20,9 +20,12 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | S | the deck of run T2 at ss restricted to point 4 (33.7 uA) and run for 44 cycles in a copy of the run folder without a `.spiceinit`, measured on its last 20 cycles by `analysis/tuning.py`'s `measure` | void, see "The ss point at 33.7 uA run alone"; kept for the record |
 | A | the deck of run T3 at ss restricted to point 4 and run for 60 cycles, with signoff's `.spiceinit`; beside it, without a `.spiceinit`, the same deck for 100 cycles, and points 1 to 3 | the check of run S |
 | T3 | `make taco-osc` on commit a3f292b | the tuning and start-up benches as committed, 36 cycles a tuning point; a first try was cut off by a restart of the machine after the tuning bench at ss, the second ran whole in 101 min, sharing the cores with the first 20 minutes of run F, with run C2 and with probes |
+| G | `make taco-osc-faults` on commit 8c490e3, patience 9 | every planted fault of `analysis/oscillator.toml` with signoff's clean run, sharing the cores with runs XS2 and XT |
 | F | `make taco-osc-faults` (`signoff run analysis/oscillator.toml --only faults`) on commit a3f292b | every planted fault of `analysis/oscillator.toml` on a patched copy, the tuning bench at 36 cycles; two earlier tries were cut off, one by a restart of the machine and one to leave the cores to run T3; the third ran tt and ss and then stopped at signoff's time-out |
 | X | `signoff sim analysis/crossings_taco.toml limiter bias --samples 0 --corner CORNER`, the limiter and bias part of `make crossings-taco` | ss at -40 C (high R and C), ff at 125 C and 1.33 V (low R and C), ss with low R and C, ff with high R and C |
 | XS | `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner CORNER` on commit e55a26a | the start-up bench on the full RC extraction at ss, -40 C (high R and C) and at ff, 125 C, 1.33 V (low R and C) |
+| XS2 | the command of run XS on commit 8c490e3 | the start-up bench on the full RC extraction at ss with low R and C and at ff with high R and C, both at 27 C and 1.4 V, sharing the cores with run G |
+| XT | `signoff sim analysis/crossings_oscillator.toml tuning --samples 0 --corner CORNER` on commit 8c490e3 | the tuning bench on the full RC extraction at the four crossings, 36 cycles a point, all four at once beside run G |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
 
@@ -218,32 +221,36 @@ by as much; run F checks the faults of run P through signoff.
 
 | Fault | Entry | Run | Result |
 |---|---|---|---|
-| OTA1's pair at half width | spec:tuning_high, `analysis/oscillator.toml` | F at tt and ss | caught at both: the top point stops oscillating, so f_high reads 0 MHz and the row fails; at ss the fourth point dies too |
+| OTA1's pair at half width | spec:tuning_high, `analysis/oscillator.toml` | G at tt, ss and ff (F at tt and ss) | caught at all three: the top point stops oscillating, so f_high reads 0 MHz and the row fails; at ss the fourth point dies too |
 | limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C, C2 | caught by LVS |
-| limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | F at tt and ss | not caught: 219.9 to 310.1 mVpp over every point of both corners, inside 150 to 400 mVpp |
+| limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | G at tt, ss and ff (F at tt and ss) | not caught: 219.9 to 322.2 mVpp over every point of the three corners, inside 150 to 400 mVpp |
 
-Run F ran `make taco-osc-faults` on the final layout. Each fault re-runs the tuning bench on
-its patched copy, two corners at a time; on this host one round took about an hour, and
-signoff stopped both faults at its 60-minute time-out after tt and ss, so its fault check ended
-in an error, not a verdict, and ff was not run. The figures above come from
-`python3 -m analysis.tuning --dir` on the two corners' run folders, the post script that
-signoff runs. `analysis/oscillator.toml` now sets patience 9; the fault run has not been
-repeated with it.
+Run G ran `make taco-osc-faults` on the final layout with patience 9 in
+`analysis/oscillator.toml`. Each fault re-runs the tuning bench on its patched copy, two
+corners at a time, and signoff then runs the same bench on the unpatched copy (clean-spec).
+The faults' own reports read tuning_high at 0 MHz at all three corners for OTA1 at half width,
+which is caught, and the amplitude row met at 219.9 to 322.2 mVpp for the open limiter, which
+is not (`miss:fault:limiter_open_amplitude`); the faults took 99 and 120 minutes beside the
+crossings runs XS2 and XT. Run F, the same command with signoff's 60-minute time-out,
+stopped both faults after tt and ss; its figures, read by `python3 -m analysis.tuning --dir` on
+the run folders, are those of run G at those corners.
 
 With OTA1 at half width the live points fall in amplitude as the frequency rises (ss: 203/221,
 192/211 and 176/197 mVpp at the first three points), and the top point decays: at ss OUTI
 reads 192, 109 and 79 mVpp in three windows of 10 cycles, at 138.3 MHz in the last; at tt 184,
-121, 96 and 82 mVpp at 166.0 MHz. Equation (4) on the study's schematics predicted 139.3 MHz at
+121, 96 and 82 mVpp at 166.0 MHz; at ff 177, 149, 136 and 130 mVpp at 188.5 MHz, against 177.3
+MHz for the intact top point (run T3). Equation (4) on the study's schematics predicted 139.3 MHz at
 ss (doc/sizing.md), 0.7 % from the decaying frequency, and 138 MHz would pass tuning_high: the
 fault is caught because the damping at the top goes negative, not by the frequency.
 
 The open limiter changes the amplitude little, because the drawn limiter does little in the
-oscillator: with it, ss gives 220.7 to 312.9 mVpp (run T3), and without it 219.9 to 297.1 mVpp
-(run F), about what the OTAs' own compression gives. Without it the frequency at ss rises by
-3 to 6 % (132.2 against 128.3 MHz at the top), which points to the limiter's capacitance on
-node 1. Its DC edges sit at 50 to 87 mV (doc/limiter.md), but each
-rectifying drain must swing by about a pfet threshold on the current beyond the reference, a
-few uA into its 64 output gates and the layout's wiring, so it turns on too late in each cycle.
+oscillator: with it, the three corners give 220.7 to 312.9 mVpp (run T3), and without it 219.9
+to 322.2 mVpp (run G), about what the OTAs' own compression gives. Without it the frequency
+rises by 2.9 to 6.0 % at the four lower points of every corner, which points to the limiter's
+capacitance on node 1; at the top it moves by +3.0 % at ss (132.1 against 128.3 MHz), +0.8 %
+at tt and -1.2 % at ff. Its DC edges sit at 50 to 87 mV (doc/limiter.md), but each rectifying
+drain must swing by about a pfet threshold on the current beyond the reference, a few uA into
+its 64 output gates and the layout's wiring, so it turns on too late in each cycle.
 This is listed as `miss:limiter:late`, and the uncaught amplitude entry as
 `miss:fault:limiter_open_amplitude`.
 
@@ -266,7 +273,8 @@ study already found the cold ss corner short of headroom at 400 mVpp
 (`miss:headroom:ss_cold_top`).
 
 The oscillator's start-up bench ran on the full extraction at the two hardest crossings (run
-XS, `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner CORNER`):
+XS, `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner CORNER`), and
+then at the other two (run XS2):
 
 | Crossing | ICTRL | f (MHz) | OUTI, OUTQ (mVpp) | Result |
 |---|---|---|---|---|
@@ -274,14 +282,43 @@ XS, `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner
 | ss, -40 C | 60 uA | 140.8 | 171.1, 182.4 | inside 150 to 400 mVpp |
 | ff, 125 C, 1.33 V | 6 uA | 26.2 | 214.2, 212.9 | met: settles in 0.147 us |
 | ff, 125 C, 1.33 V | 60 uA | 174.1 | 292.5, 290.4 | met: settles in 0.023 us |
+| ss, low R and C | 6 uA | 21.2 | 267.3, 284.8 | met: settles in 0.192 us (run XS2) |
+| ss, low R and C | 60 uA | 144.8 | 361.5, 382.6 | met: settles in 0.033 us (run XS2) |
+| ff, high R and C | 6 uA | 22.4 | 187.0, 194.3 | met: settles in 0.175 us (run XS2) |
+| ff, high R and C | 60 uA | 155.1 | 234.0, 240.7 | met: settles in 0.026 us (run XS2) |
 
 The figures are those of the last windows of 10 cycles in each waveform; the settling times
 are the post script's. It stops at the first failing point, so it printed no settling time at
-ss and -40 C. Hot, the limiter's leakage (run X) still leaves the start-up rows met. Cold and at the bottom
-of the range the oscillator settles at 125 mVpp: the extracted OTAs leave a
-b/W0 of 0.022 there (`miss:damping:crossings`), which points to a loop that reaches zero net
-gain at a smaller swing. It is listed as `miss:taco:ss_cold_amplitude`. The tuning bench and the other two
-crossings have not run, so the oscillator's corners do not count as closed.
+ss and -40 C. Hot, the limiter's leakage (run X) still leaves the start-up rows met. Cold and
+at the bottom of the range the oscillator settles at 125 mVpp: the extracted OTAs leave a b/W0
+of 0.022 there (`miss:damping:crossings`), which points to a loop that reaches zero net gain at
+a smaller swing. It is listed as `miss:taco:ss_cold_amplitude`. With low R and C at ss the top
+of the range settles at 382.6 mVpp on OUTQ, 17 mV inside the 400 mVpp of the amplitude row.
+
+The tuning bench then ran at all four crossings (run XT, `signoff sim
+analysis/crossings_oscillator.toml tuning --samples 0 --corner CORNER`), figures from its post
+script:
+
+| Crossing | f_low, f_high (MHz) | Dead points | Amplitude (mVpp) | Phase error (deg) | Idd at the top (mA) |
+|---|---|---|---|---|---|
+| ss, -40 C | 0, 0 | 4 | 144.1 to 151.2 at the one live point (97.5 MHz) | 0.18 at that point | 0.566 |
+| ff, 125 C, 1.33 V | 26.17, 174.12 | 0 | 212.9 to 292.5 | 0.85 to 1.38 | 0.745 |
+| ss, low R and C | 21.23, 144.79 | 0 | 267.3 to 382.7 | 0.35 to 0.58 | 0.656 |
+| ff, high R and C | 22.40, 155.13 | 0 | 154.7 to 240.7 | 0.50 to 0.60 | 0.713 |
+
+Three crossings meet every tuning row. With high R and C at ff the amplitude dips to
+154.7/160.6 mVpp at the middle point (65.5 MHz), 4.7 mV above the row's 150 mVpp; with low R
+and C at ss the top reaches 382.7 mVpp. At ss and -40 C every point starts from the tuning
+deck's .ic, set for the amplitudes at tt, and falls: in its last 10-cycle window point 1 reads
+126.2/132.5 mVpp at 22.0 MHz, point 3 126.1 to 123.4 mVpp between its last two windows, and
+the top 169.7/180.8 mVpp at 138.0 MHz, each still moving more than the post script's 2 % a
+window, so four of the five points count as dead and f_low and f_high read 0. The start-up
+bench at the same crossing settles at 124.7 mVpp at ICTRL_min and 171.1 mVpp at ICTRL_max, so
+the oscillation is sustained there, below the amplitude row at the bottom and with a damping
+too weak to settle within the tuning bench's 36 cycles. This is the same fault as
+`miss:taco:ss_cold_amplitude`, which now carries the tuning figures. Every crossing of
+the oscillator has run on the full extraction, each break listed; the cold ss corner is the
+one left to mend, by the damping of the extracted OTAs.
 
 ## Bench minutes
 
