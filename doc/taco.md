@@ -227,13 +227,17 @@ by as much; run F checks the faults of run P through signoff.
 
 Run G ran `make taco-osc-faults` on the final layout with patience 9 in
 `analysis/oscillator.toml`. Each fault re-runs the tuning bench on its patched copy, two
-corners at a time, and signoff then runs the same bench on the unpatched copy (clean-spec).
+corners at a time, and signoff then runs both benches on the unpatched copy (clean-spec).
 The faults' own reports read tuning_high at 0 MHz at all three corners for OTA1 at half width,
 which is caught, and the amplitude row met at 219.9 to 322.2 mVpp for the open limiter, which
 is not (`miss:fault:limiter_open_amplitude`); the faults took 99 and 120 minutes beside the
-crossings runs XS2 and XT. Run F, the same command with signoff's 60-minute time-out,
-stopped both faults after tt and ss; its figures, read by `python3 -m analysis.tuning --dir` on
-the run folders, are those of run G at those corners.
+crossings runs XS2 and XT. The clean run repeated run T3's tuning figures at every corner
+(f_high 153.14, 128.26 and 177.26 MHz, no dead point) and its start-up figures at tt; its
+start-up runs at ss and ff were still going at the close of the session that wrote this
+section, so signoff's summary line for run G is not recorded here, and the verdict above stands
+on each fault's own report against the clean tuning runs. Run F, the same command with
+signoff's 60-minute time-out, stopped both faults after tt and ss; its figures, read by
+`python3 -m analysis.tuning --dir` on the run folders, are those of run G at those corners.
 
 With OTA1 at half width the live points fall in amplitude as the frequency rises (ss: 203/221,
 192/211 and 176/197 mVpp at the first three points), and the top point decays: at ss OUTI
