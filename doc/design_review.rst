@@ -148,8 +148,8 @@ until the quad and tuning benches exist.
        signoff's time-out stopped it). A dead point prints numbers, so the fault is a failed
        row, not a void run. The decaying top runs at 138.3 MHz against equation (4)'s 139.3,
        which would pass the row: the dead point, not the frequency, catches it. OTA1 and
-       OTA2 are two cells, ``cuarel_ota1`` and ``cuarel_ota2``, drawn by ``blocks/ota.tcl`` from one parameter
-       list each in ``blocks/otas.tcl``. A change to OTA1's list draws its own primitives and
+       OTA2 are two cells, ``cuarel_ota1`` and ``cuarel_ota2``, drawn by ``blocks/ota.tcl``
+       from one parameter list each in ``blocks/otas.tcl``. A change to OTA1's list draws its own primitives and
        its own SPICE view and leaves OTA2's cell as it is (``tests/ota.test`` and the
        rebuilt check of ``make taco``). Equation (4) predicts f_high = 139.3 MHz at ss with
        OTA1's pair width halved, against 156.3 MHz nominal, on the study's schematics

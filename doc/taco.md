@@ -233,9 +233,9 @@ which is caught, and the amplitude row met at 219.9 to 322.2 mVpp for the open l
 is not (`miss:fault:limiter_open_amplitude`); the faults took 99 and 120 minutes beside the
 crossings runs XS2 and XT. The clean run repeated run T3's tuning figures at every corner
 (f_high 153.14, 128.26 and 177.26 MHz, no dead point) and its start-up figures at tt; its
-start-up runs at ss and ff were still going at the close of the session that wrote this
-section, so signoff's summary line for run G is not recorded here, and the verdict above stands
-on each fault's own report against the clean tuning runs. Run F, the same command with
+start-up runs at ss and ff had not ended when this section was committed, so signoff's summary
+line for run G is not recorded here, and the verdict above stands on each fault's own report
+against the clean tuning runs. Run F, the same command with
 signoff's 60-minute time-out, stopped both faults after tt and ss; its figures, read by
 `python3 -m analysis.tuning --dir` on the run folders, are those of run G at those corners.
 
@@ -313,7 +313,7 @@ script:
 Three crossings meet every tuning row. With high R and C at ff the amplitude dips to
 154.7/160.6 mVpp at the middle point (65.5 MHz), 4.7 mV above the row's 150 mVpp; with low R
 and C at ss the top reaches 382.7 mVpp. At ss and -40 C every point starts from the tuning
-deck's .ic, set for the amplitudes at tt, and falls: in its last 10-cycle window point 1 reads
+deck's fixed .ic, the same at every corner, and falls: in its last 10-cycle window point 1 reads
 126.2/132.5 mVpp at 22.0 MHz, point 3 126.1 to 123.4 mVpp between its last two windows, and
 the top 169.7/180.8 mVpp at 138.0 MHz, each still moving more than the post script's 2 % a
 window, so four of the five points count as dead and f_low and f_high read 0. The start-up
