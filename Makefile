@@ -35,8 +35,9 @@ cells: views
 	cp build/views/mim.sp benches/mim.sp
 
 # LAYOUT RULES AND SIGN-OFF
+# Every primitive by its name's ring rule, every block by the ring list beside its GDS
 rules: views
-	$(PYTHON) rules/check.py build/gds/*.gds
+	$(PYTHON) rules/check.py build/gds/*.gds build/blocks/*.gds
 
 prims: rules
 	signoff run signoff/prims.toml

@@ -405,7 +405,7 @@ proc cuarel::bias::draw {params {folder .}} {
         dict set offsets $label [list $dx $dy]
     }
     dict for {label offset} $offsets {
-        getcell [dict get $cells [dict get $kinds $label]] child 0 0 parent {*}$offset
+        cuarel::geom::place [dict get $cells [dict get $kinds $label]] $label {*}$offset
     }
 
     # Port centre of a placed instance

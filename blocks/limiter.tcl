@@ -238,7 +238,7 @@ proc cuarel::limiter::draw {params {folder .}} {
         lassign $instance label part
         lassign [dict get $info $part bbox] x1 y1 x2 y2
         lassign [dict get $offsets $label] dx dy
-        getcell [dict get $cells $part] child 0 0 parent $dx $dy
+        cuarel::geom::place [dict get $cells $part] $label $dx $dy
         set left [expr {min($left, $x1 + $dx)}]
         set right [expr {max($right, $x2 + $dx)}]
         set bottom [expr {min($bottom, $y1 + $dy)}]

@@ -222,7 +222,7 @@ proc cuarel::ota::draw {params {folder .}} {
     dict for {label offset} $offsets {
         set part [expr {[string match TAIL* $label] ? "tail" : [string tolower $label]}]
         lassign $offset dx dy
-        getcell [dict get $cells $part] child 0 0 parent $dx $dy
+        cuarel::geom::place [dict get $cells $part] $label $dx $dy
         lassign [dict get $info $part bbox] x1 y1 x2 y2
         set left [expr {min($left, $x1 + $dx)}]
         set right [expr {max($right, $x2 + $dx)}]

@@ -210,7 +210,7 @@ proc cuarel::taco::draw {params {folder .}} {
     lassign [dict get $info $mim bbox] mx1 my1 mx2 my2
     set mim_dx [expr {-$mx1}]
     set mim_dy [expr {$base - $my1}]
-    getcell $mim child 0 0 parent $mim_dx $mim_dy
+    cuarel::geom::place $mim C $mim_dx $mim_dy
     set riser_left [expr {$mx2 - $mx1 + $gap}]
     set x [expr {$riser_left + ([dict size $cuarel::taco::tracks] - 1) * $riser_pitch + $gap}]
     set row_left $x
@@ -221,7 +221,7 @@ proc cuarel::taco::draw {params {folder .}} {
         lassign [dict get $info $cell bbox] x1 y1 x2 y2
         set dx [expr {$x - $x1}]
         set dy [expr {$base - $y1}]
-        getcell $cell child 0 0 parent $dx $dy
+        cuarel::geom::place $cell [string toupper [string map {cuarel_ {}} $cell]] $dx $dy
         lappend placed $cell $dx $dy
         set x [expr {$x + $x2 - $x1 + $gap}]
         set row_top [expr {max($row_top, $y2 + $dy)}]
@@ -243,7 +243,7 @@ proc cuarel::taco::draw {params {folder .}} {
     foreach label [dict keys $park] {
         set dx [expr {$park_left - $px1}]
         set dy [expr {$base2 - $py1 + $r * $pitch}]
-        getcell $park_cell child 0 0 parent $dx $dy
+        cuarel::geom::place $park_cell $label $dx $dy
         dict set offsets $label [list $dx $dy]
         incr r
     }
@@ -257,7 +257,7 @@ proc cuarel::taco::draw {params {folder .}} {
         lassign [dict get $info $cell bbox] x1 y1 x2 y2
         set dx [expr {$x - $x1}]
         set dy [expr {$base2 - $y1}]
-        getcell $cell child 0 0 parent $dx $dy
+        cuarel::geom::place $cell [string toupper [string map {cuarel_ {}} $cell]] $dx $dy
         lappend placed $cell $dx $dy
         set x [expr {$x + $x2 - $x1 + $gap}]
     }

@@ -53,3 +53,15 @@ a cut through the tap fails even where the metal1 strap still joins the two ends
 ring is a planted fault of ``signoff/prims.toml``. The same script requires each row of gates
 to end in dummies: as many at each end as the pair's name declares (``_d2`` means two), one
 for any other cell.
+
+A block places its primitives so that neighbouring rings share a wall: OTA1's eight tail rows
+merge into one ptap polygon with eight holes. The one-hole rule cannot judge that, so every
+cell drawn through ``gen/geom.tcl`` gets a ring list beside its layout (``NAME.rings``): each
+ring with a point inside each diffusion it holds, a placed instance's rings under its label
+(``TAIL4``, ``OTA1/TAIL4``). ``blocks/build.tcl`` copies a block's list beside its GDS, and
+the script then requires every listed ring to be one hole of the merged tap that holds exactly
+its listed diffusions, in a tap of its kind, and every diffusion to lie in a listed ring. A
+cut in the wall between two tail rows merges their holes and fails both rings, as a cut outer
+wall does; a list naming a diffusion that is not drawn fails, and a block without its list
+cannot be checked and fails. The cut inner wall (between OTA1's TAIL4 and TAIL5) is a planted
+fault of ``signoff/taco.toml``.

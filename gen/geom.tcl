@@ -3,6 +3,12 @@
 
 namespace eval cuarel::geom {
     namespace export rect
+
+    # The edit cell's ring list, kept while it is drawn (see RING LIST below)
+    variable diffs {}               ;# diffusion rectangles painted so far
+    variable rings {}               ;# {name kind {device x y ...}} of each ring painted
+    variable placed {}              ;# {cell label dx dy} of each instance placed
+    variable diff_types {ndiff pdiff mvndiff mvpdiff}
 }
 
 # Parameters merged over a generator's defaults; refuses a list that is not key value pairs
@@ -62,6 +68,9 @@ proc cuarel::geom::rect {type x1 y1 x2 y2} {
     }
     box values ${x1}i ${y1}i ${x2}i ${y2}i
     paint $type
+    if {$type in $cuarel::geom::diff_types} {
+        lappend cuarel::geom::diffs [list $x1 $y1 $x2 $y2]
+    }
 }
 
 # Port label on a painted rectangle; the label is stuck to the given layer.
@@ -78,6 +87,7 @@ proc cuarel::geom::pin {name type x1 y1 x2 y2 index} {
 proc cuarel::geom::save {name folder} {
     ::magic::cellname filepath $name $folder
     ::magic::save
+    write_rings $name $folder
 }
 
 # Loads or creates cell name as the edit cell, empty, on the internal grid.
@@ -91,6 +101,9 @@ proc cuarel::geom::open_cell {name} {
     ::magic::select area
     ::magic::delete
     ::magic::select clear
+    variable diffs {}
+    variable rings {}
+    variable placed {}
 }
 
 # VIAS
@@ -183,4 +196,93 @@ proc cuarel::geom::fingers {text label map} {
         lappend lines "X${label}_$finger [join $mapped] $rest"
     }
     return $lines
+}
+
+# RING LIST
+# Every saved cell gets NAME.rings beside its .mag: each ring drawn in it or in the instances
+# it places, and the diffusions that ring holds, each by a point inside it in um. The layout
+# rule script (rules/check.py) requires every ring of the list to be one hole of the merged
+# tap holding exactly those diffusions. A primitive's ring is named "ring" and its diffusions
+# d1, d2, ... in the order painted; a placed instance's rings and devices carry its label:
+# TAIL3, TAIL3/d1, OTA1/TAIL3/d1.
+
+# Records a ring of the given kind around every diffusion painted so far in the edit cell.
+proc cuarel::geom::ring {kind} {
+    variable diffs
+    variable rings
+    set devices {}
+    set index 0
+    foreach box $diffs {
+        lassign $box x1 y1 x2 y2
+        lappend devices [list d[incr index] [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    lappend rings [list ring $kind $devices]
+}
+
+# Places cell as an instance labelled label at (dx, dy), unrotated, and records it for the
+# ring list.
+proc cuarel::geom::place {cell label dx dy} {
+    variable placed
+    getcell $cell child 0 0 parent $dx $dy
+    lappend placed [list $cell $label $dx $dy]
+}
+
+# Reads folder/NAME.rings back as a list of {name kind {device x y ...}} in internal units.
+proc cuarel::geom::read_rings {name folder} {
+    set path [file join $folder $name.rings]
+    if {![file exists $path]} {
+        error "geom: no ring list $path for the placed cell $name"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set rings {}
+    foreach line [split $text \n] {
+        if {[regexp {^ring (\S+) ([pn])$} $line -> ring kind]} {
+            lappend rings [list $ring $kind {}]
+        } elseif {[regexp {^device (\S+) (-?[0-9.]+) (-?[0-9.]+)$} $line -> device x y]} {
+            set last [lindex $rings end]
+            lset rings end 2 [concat [lindex $last 2] [list [list $device \
+                [expr {round($x * 200)}] [expr {round($y * 200)}]]]]
+        } elseif {$line ne "" && ![string match "#*" $line]} {
+            error "geom: unreadable line in $path: $line"
+        }
+    }
+    return $rings
+}
+
+# Writes folder/NAME.rings for the edit cell: its own rings, then each placed instance's.
+proc cuarel::geom::write_rings {name folder} {
+    variable rings
+    variable placed
+    set all $rings
+    foreach instance $placed {
+        lassign $instance cell label dx dy
+        foreach child [read_rings $cell $folder] {
+            lassign $child ring kind devices
+            set ring [expr {$ring eq "ring" ? $label : "$label/$ring"}]
+            set moved [lmap device $devices {
+                lassign $device device x y
+                list $label/$device [expr {$x + $dx}] [expr {$y + $dy}]
+            }]
+            lappend all [list $ring $kind $moved]
+        }
+    }
+    set out [open [file join $folder $name.rings] w]
+    puts $out "# ring list of $name, written by gen/geom.tcl (cuarel::geom::write_rings):"
+    puts $out "# each ring, then the diffusions it holds by a point inside each, in um"
+    foreach entry $all {
+        lassign $entry ring kind devices
+        puts $out "ring $ring $kind"
+        foreach device $devices {
+            lassign $device device x y
+            puts $out "device $device [um_signed $x] [um_signed $y]"
+        }
+    }
+    close $out
+}
+
+# Internal units to um, signed, with three decimals.
+proc cuarel::geom::um_signed {units} {
+    format %.3f [expr {$units / 200.0}]
 }

@@ -121,6 +121,7 @@ proc cuarel::ring::paint {kind x1 y1 x2 y2} {
 # Paints a ring around everything drawn so far in the edit cell, a clearance away; labels
 # port B on its strap with the given index and returns the ring's outer box.
 proc cuarel::ring::around {kind index} {
+    cuarel::geom::ring $kind
     select top cell
     lassign [box values] x1 y1 x2 y2
     select clear
@@ -149,6 +150,7 @@ proc cuarel::ring::draw {params {folder .}} {
     cuarel::geom::open_cell $name
 
     paint [dict get $p kind] 0 0 $w $h
+    cuarel::geom::ring [dict get $p kind]
     label_port 0 0 1
 
     select clear

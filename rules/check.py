@@ -1,5 +1,6 @@
 import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -56,7 +57,7 @@ def read_top(path):
 
 
 # Ring kind from the cell name: "p", "n", or None for a cell drawn without a ring.
-def ring_kind(name):
+def ring_kind(name, rings="NAME.rings"):
     if name.startswith("ring_p_"):
         return "p"
     if name.startswith("ring_n_"):
@@ -71,7 +72,7 @@ def ring_kind(name):
     # A MiM array holds no diffusion, and its bottom plate shields it from the substrate.
     if name.startswith("mim_"):
         return None
-    raise Failure(f"cell {name}: no ring expectation for this name")
+    raise Failure(f"cell {name}: no ring list ({rings}) beside the GDS and no ring rule for this name")
 
 
 # Dummies at each row end from the cell name: a pair or mirror named ..._d2 carries two,
@@ -147,17 +148,132 @@ def ring_misses(layout, top, kind):
         for device in hole[2].each():
             misses.append(f"device at {place(device.bbox().center(), dbu)} lies outside the ring")
 
-    # TAP KIND
+    return misses + tap_kind_misses(layout, top, ring, kind)
+
+
+# A p ring's tap lies under psdm and outside the n-well, an n ring's under nsdm in the n-well.
+def tap_kind_misses(layout, top, ring, kind):
     if kind == "p":
         wrong = [(ring - region(layout, top, "psdm"), "is not under psdm"),
                  (ring & region(layout, top, "nwell"), "lies in nwell")]
     else:
         wrong = [(ring - region(layout, top, "nsdm"), "is not under nsdm"),
                  (ring - region(layout, top, "nwell"), "lies outside nwell")]
+    misses = []
     for pieces, text in wrong:
         if not pieces.is_empty():
             first = next(iter(pieces.each_merged()))
-            misses.append(f"{kind} ring tap at {place(first.bbox().center(), dbu)} {text}")
+            misses.append(f"{kind} ring tap at {place(first.bbox().center(), layout.dbu)} {text}")
+    return misses
+
+
+# RING LIST OF A BLOCK
+# A block's generator writes NAME.rings beside its GDS (gen/geom.tcl): lines "ring NAME KIND"
+# (KIND p or n), each followed by lines "device NAME X Y", a point in um inside each
+# diffusion that the ring holds.
+
+def read_rings(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise Failure(f"cannot read ring list {path.name} ({error.strerror})")
+    rings = []
+    names = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "ring" and len(words) == 3 and words[2] in ("p", "n"):
+            rings.append((words[1], words[2], []))
+            name = words[1]
+        elif words[0] == "device" and len(words) == 4 and rings:
+            try:
+                x, y = float(words[2]), float(words[3])
+            except ValueError:
+                raise Failure(f"ring list {path.name} line {number}: not a point: {line}")
+            rings[-1][2].append((words[1], x, y))
+            name = words[1]
+        else:
+            raise Failure(f"ring list {path.name} line {number}: unreadable: {line}")
+        if name in names:
+            raise Failure(f"ring list {path.name} line {number}: {name} is named twice")
+        names.add(name)
+    if not rings:
+        raise Failure(f"ring list {path.name} names no ring")
+    return rings
+
+
+# Every hole of the merged tap as (tap polygon, hole polygon), smallest first.
+def tap_holes(tap):
+    holes = []
+    for polygon in tap.each_merged():
+        for index in range(polygon.holes()):
+            holes.append((polygon, db.Polygon(list(polygon.each_point_hole(index)))))
+    holes.sort(key=lambda hole: hole[1].area())
+    return holes
+
+
+# Each listed ring must be one hole of the tap that holds exactly its listed diffusions, in
+# a tap of its kind; a diffusion that no ring lists fails too. A diffusion belongs to the
+# smallest hole around it, so a ring nested in another's hole is judged on its own.
+def ring_list_misses(layout, top, rings):
+    dbu = layout.dbu
+    tap = region(layout, top, "tap").merged()
+    diffs = list(region(layout, top, "diff").merged().each())
+    holes = tap_holes(tap)
+
+    def innermost(diff):
+        for index, (_, hole) in enumerate(holes):
+            if hole.bbox().contains(diff.bbox().p1) and hole.bbox().contains(diff.bbox().p2) \
+                    and db.Region(diff).inside(db.Region(hole)).count() == 1:
+                return index
+        return None
+
+    home = [innermost(diff) for diff in diffs]
+    owner = {}
+    misses = []
+    located = []
+    for ring, kind, devices in rings:
+        found = []
+        for device, x, y in devices:
+            point = db.Point(round(x / dbu), round(y / dbu))
+            match = [index for index, diff in enumerate(diffs) if diff.inside(point)]
+            if not match:
+                misses.append(f"ring {ring}: its list names {device} at ({x:.3f}, {y:.3f}), "
+                              "where no diffusion is drawn")
+                continue
+            if match[0] in owner:
+                misses.append(f"ring {ring}: {device} is the diffusion that {owner[match[0]][1]} names")
+            found.append((device, match[0]))
+            owner[match[0]] = (ring, device)
+        located.append((ring, kind, found))
+
+    for ring, kind, found in located:
+        if not found:
+            continue
+        places = {home[index] for _, index in found}
+        if None in places:
+            for device, index in found:
+                if home[index] is None:
+                    misses.append(f"ring {ring} not closed: {device} at "
+                                  f"{place(diffs[index].bbox().center(), dbu)} lies in no hole of the tap")
+            continue
+        if len(places) > 1:
+            misses.append(f"ring {ring}: its devices lie in {len(places)} holes of the tap, not one")
+            continue
+        hole = places.pop()
+        listed = {index for _, index in found}
+        for index, where in enumerate(home):
+            if where == hole and index not in listed:
+                other = owner.get(index)
+                text = f"{other[1]} of ring {other[0]}" if other else "a diffusion it does not list"
+                misses.append(f"ring {ring} not closed: its hole also holds {text} "
+                              f"at {place(diffs[index].bbox().center(), dbu)}")
+        misses += [f"ring {ring}: {miss}" for miss in tap_kind_misses(layout, top, db.Region(holes[hole][0]), kind)]
+
+    for index, diff in enumerate(diffs):
+        if index not in owner:
+            misses.append(f"diffusion at {place(diff.bbox().center(), dbu)} is in no ring of the list")
     return misses
 
 
@@ -265,8 +381,12 @@ def main(paths):
     for path in paths:
         try:
             layout, top = read_top(path)
-            kind = ring_kind(top.name)
-            found = ring_misses(layout, top, kind) if kind else []
+            rings = Path(path).with_suffix(".rings")
+            if rings.exists():
+                found = ring_list_misses(layout, top, read_rings(rings))
+            else:
+                kind = ring_kind(top.name, rings.name)
+                found = ring_misses(layout, top, kind) if kind else []
             found += dummy_misses(layout, top)
         except Failure as error:
             print(f"rules: {path}: {error}", file=sys.stderr)

@@ -83,4 +83,32 @@ test stack-start-top {a stack from metal3} -body {
     cuarel::geom::stack m3 0 0
 } -returnCodes error -result {geom: a stack starts on m1 or m2 (got m3)}
 
+# RING LIST
+proc rings_file {text} {
+    set folder [file join [file dirname [file dirname [file normalize [info script]]]] build test geom-rings]
+    file mkdir $folder
+    set out [open [file join $folder cell.rings] w]
+    puts -nonewline $out $text
+    close $out
+    return $folder
+}
+
+test rings-read {a ring list back in internal units} -body {
+    cuarel::geom::read_rings cell [rings_file "# list\nring TAIL1 p\ndevice TAIL1/d1 12.480 -0.210\nring LOAD n\n"]
+} -cleanup {
+    file delete -force [rings_file ""]
+} -result {{TAIL1 p {{TAIL1/d1 2496 -42}}} {LOAD n {}}}
+
+test rings-garbled {an unreadable line} -body {
+    cuarel::geom::read_rings cell [rings_file "ring TAIL1 q\n"]
+} -cleanup {
+    file delete -force [rings_file ""]
+} -returnCodes error -match glob -result {geom: unreadable line in */cell.rings: ring TAIL1 q}
+
+test rings-missing {a placed cell without a ring list} -body {
+    cuarel::geom::read_rings absent [rings_file ""]
+} -cleanup {
+    file delete -force [rings_file ""]
+} -returnCodes error -match glob -result {geom: no ring list */absent.rings for the placed cell absent}
+
 cleanupTests

@@ -261,6 +261,19 @@ test ota-draw-folder-complete {a second draw into another folder saves the primi
     file delete -force [file join $root build test ota-draw-folder-complete]
 } -result {}
 
+# The ring list beside the layout names each ring of the stack, bottom first, with the one
+# diffusion row that each primitive's ring holds.
+test ota-draw-rings {the saved cell's ring list} -constraints magic -body {
+    set folder [ota_folder ota-draw-rings]
+    set name [cuarel::ota::draw $ota4 $folder]
+    lmap ring [cuarel::geom::read_rings $name $folder] {
+        lassign $ring ring kind devices
+        list $ring $kind [lmap device $devices {lindex $device 0}]
+    }
+} -cleanup {
+    file delete -force [file join $root build test ota-draw-rings]
+} -result {{TAIL1 p TAIL1/d1} {PAIR p PAIR/d1} {LOAD n LOAD/d1}}
+
 test ota-draw-redraw {a cell drawn again with other parameters keeps only its new instances} -constraints magic -body {
     set params {name cuarel_ota_redraw pair_w 0.42 pair_nf 4 load_w 0.5 load_nf 4 k 0.015625}
     cuarel::ota::draw $params [ota_folder ota-draw-redraw-first]

@@ -54,14 +54,17 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
 
+    # shift moves everything drawn after it along y
+    shift = 0.0
+
     def rect(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1 + self.shift, x2, y2 + self.shift))
 
     def contact(self, cut, x, y):
         self.rect(cut, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
     def label(self, text, x, y):
-        self.cell.shapes(self.layout.layer(*MET1_LABEL)).insert(db.DText(text, x, y))
+        self.cell.shapes(self.layout.layer(*MET1_LABEL)).insert(db.DText(text, x, y + self.shift))
 
     def save(self, path, turn=False):
         if turn:
@@ -194,6 +197,101 @@ def test_wrong_ring_kind_fails(tmp_path, name, kind, misses):
         assert re.search(rf"^rules: {name}: {name[5]} ring tap at .* {miss}$", result.stdout, re.M), result.stdout
 
 
+# RING LIST OF A BLOCK: two rows of dummy gates, each in a p ring, stacked so that the rings
+# share a wall, as the OTA's tail rows do
+
+PITCH = 5.29    # ring opening 5.0 and one tap width
+
+
+def stacked_rows(split=None):
+    drawing = Drawing("cuarel_stack")
+    for index in range(2):
+        drawing.shift = index * PITCH
+        row(drawing, ["S", "S", "S"], ["S", "S"])
+        ring(drawing, "p", -2.5, -4.0, 6.8, 1.0, split=split if index == 0 else None)
+    drawing.shift = 0.0
+    return drawing
+
+
+LIST = """# ring list of cuarel_stack
+ring LOW p
+device LOW/d1 1.0 0.25
+ring HIGH p
+device HIGH/d1 1.0 5.54
+"""
+
+
+def block(tmp_path, drawing, rings=LIST, name="cuarel_stack"):
+    path = drawing.save(tmp_path / f"{name}.gds")
+    if rings is not None:
+        (tmp_path / f"{name}.rings").write_text(rings)
+    return path
+
+
+def test_stacked_rings_pass(tmp_path):
+    result = check(block(tmp_path, stacked_rows()))
+    assert passes(result), result.stdout + result.stderr
+
+
+# A cut through the shared wall leaves one hole for both rows, so each ring holds the other's.
+@pytest.mark.parametrize("gap, code", [(None, 0), ("0.005", 1), ("0.29", 1)])
+def test_shared_wall_cut(tmp_path, gap, code):
+    path = block(tmp_path, stacked_rows())
+    if gap:
+        damage("cut_ring.py", path, path, "--between", "LOW", "HIGH", "--gap", gap)
+        assert holes(path, TAP) == 1
+    result = check(path)
+    assert result.returncode == code, result.stdout + result.stderr
+    if code:
+        assert "rules: cuarel_stack: ring LOW not closed: its hole also holds HIGH/d1 of ring HIGH" in result.stdout
+        assert "rules: cuarel_stack: ring HIGH not closed: its hole also holds LOW/d1 of ring LOW" in result.stdout
+
+
+def test_cut_outer_wall_fails(tmp_path):
+    result = check(block(tmp_path, stacked_rows(split=0.005)))
+    assert result.returncode == 1
+    assert "rules: cuarel_stack: ring LOW not closed: LOW/d1 at (1.000, 0.250) lies in no hole of the tap" \
+        in result.stdout
+
+
+def test_listed_device_not_drawn_fails(tmp_path):
+    rings = LIST + "device HIGH/d2 1.0 4.5\n"
+    result = check(block(tmp_path, stacked_rows(), rings))
+    assert result.returncode == 1
+    assert "ring HIGH: its list names HIGH/d2 at (1.000, 4.500), where no diffusion is drawn" in result.stdout
+
+
+def test_unlisted_device_fails(tmp_path):
+    result = check(block(tmp_path, stacked_rows(), LIST.split("ring HIGH")[0]))
+    assert result.returncode == 1
+    assert "diffusion at (1.000, 5.540) is in no ring of the list" in result.stdout
+
+
+def test_ring_of_the_wrong_kind_fails(tmp_path):
+    result = check(block(tmp_path, stacked_rows(), LIST.replace("ring HIGH p", "ring HIGH n")))
+    assert result.returncode == 1
+    assert re.search(r"^rules: cuarel_stack: ring HIGH: n ring tap at .* is not under nsdm$", result.stdout, re.M)
+
+
+def test_missing_ring_list_fails(tmp_path):
+    result = check(block(tmp_path, stacked_rows(), None))
+    assert result.returncode == 2
+    assert "no ring list (cuarel_stack.rings) beside the GDS" in result.stderr
+
+
+@pytest.mark.parametrize("rings, message", [
+    ("", "names no ring"),
+    ("device LOW/d1 1.0 0.25\n", "line 1: unreadable"),
+    ("ring LOW q\n", "line 1: unreadable"),
+    ("ring LOW p\ndevice LOW/d1 one 0.25\n", "line 2: not a point"),
+    ("ring LOW p\nring LOW p\n", "line 2: LOW is named twice"),
+])
+def test_garbled_ring_list_fails(tmp_path, rings, message):
+    result = check(block(tmp_path, stacked_rows(), rings))
+    assert result.returncode == 2
+    assert f"ring list cuarel_stack.rings {message}" in result.stderr, result.stderr
+
+
 # DUMMIES
 
 @pytest.mark.parametrize("end", ["first", "last"])
@@ -310,7 +408,7 @@ def test_unknown_cell_name_fails(tmp_path):
     ring(drawing, "p", 0, 0, 2.0, 2.0)
     result = check(drawing.save(tmp_path / "inv_x1.gds"))
     assert result.returncode == 2
-    assert "no ring expectation" in result.stderr
+    assert "no ring list (inv_x1.rings) beside the GDS and no ring rule for this name" in result.stderr
 
 
 def test_one_bad_file_fails_the_run(tmp_path):
@@ -332,6 +430,71 @@ def built(pattern):
 def test_built_cells_pass():
     result = check(*built("*.gds"))
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+BLOCKS = ROOT / "build" / "blocks"
+
+
+def built_block(tmp_path, name="cuarel_ota1"):
+    for suffix in (".gds", ".rings"):
+        assert (BLOCKS / f"{name}{suffix}").exists(), f"build/blocks has no {name}{suffix}: run make views first"
+        shutil.copy(BLOCKS / f"{name}{suffix}", tmp_path)
+    return tmp_path / f"{name}.gds"
+
+
+def test_built_blocks_pass():
+    blocks = sorted(BLOCKS.glob("cuarel_*.gds"))
+    assert {path.stem for path in blocks} >= {"cuarel_ota1", "cuarel_ota2", "cuarel_ota4", "cuarel_limiter",
+                                                "cuarel_bias", "cuarel_taco"}
+    result = check(*blocks)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == f"rules: {len(blocks)} cells, 0 misses"
+
+
+# The OTA's eight tail rows share the walls of their rings; the list holds them apart.
+def test_built_ota_lists_its_rings():
+    rings = (BLOCKS / "cuarel_ota1.rings").read_text()
+    assert re.findall(r"^ring (\S+) ([pn])$", rings, re.M) == \
+        [(f"TAIL{r}", "p") for r in range(1, 9)] + [("PAIR", "p"), ("LOAD", "n")]
+
+
+@pytest.mark.parametrize("between", [("TAIL1", "TAIL2"), ("TAIL4", "TAIL5"), ("TAIL8", "TAIL7")])
+def test_cut_inner_tail_wall_fails(tmp_path, between):
+    path = built_block(tmp_path)
+    damage("cut_ring.py", path, path, "--between", *between)
+    result = check(path)
+    assert result.returncode == 1
+    for ring, other in (between, between[::-1]):
+        assert f"rules: cuarel_ota1: ring {ring} not closed: its hole also holds {other}/d1 of ring {other}" \
+            in result.stdout, result.stdout
+
+
+@pytest.mark.parametrize("name, ring", [("cuarel_ota1", "TAIL3"), ("cuarel_ota1", "LOAD"),
+                                        ("cuarel_limiter", "PAIR"), ("cuarel_taco", "OTA2/TAIL8")])
+def test_cut_outer_built_wall_fails(tmp_path, name, ring):
+    path = built_block(tmp_path, name)
+    damage("cut_ring.py", path, path, "--ring", ring)
+    result = check(path)
+    assert result.returncode == 1
+    assert re.search(rf"^rules: {name}: ring {ring} not closed: {ring}/d1 at .* lies in no hole of the tap$",
+                     result.stdout, re.M), result.stdout
+
+
+def test_built_list_naming_a_missing_device_fails(tmp_path):
+    path = built_block(tmp_path)
+    rings = path.with_suffix(".rings")
+    rings.write_text(rings.read_text().replace("ring PAIR p\n", "ring PAIR p\ndevice PAIR/d9 -5.0 -5.0\n"))
+    result = check(path)
+    assert result.returncode == 1
+    assert "ring PAIR: its list names PAIR/d9 at (-5.000, -5.000), where no diffusion is drawn" in result.stdout
+
+
+def test_built_block_without_its_list_fails(tmp_path):
+    path = built_block(tmp_path)
+    path.with_suffix(".rings").unlink()
+    result = check(path)
+    assert result.returncode == 2
+    assert "cell cuarel_ota1: no ring list (cuarel_ota1.rings) beside the GDS" in result.stderr
 
 
 @pytest.mark.parametrize("pattern", ["*_rp.gds", "ring_p_*.gds", "mirror_n*.gds", "mirror_p_*.gds"])

@@ -16,7 +16,9 @@ units in two interleaved groups of equal count, with an optional ring of dummy u
 ring generator (`gen/ring.tcl`) draws closed ptap rings and ntap rings in an n-well. The
 layout rule script (`rules/check.py`, KLayout Python) checks on the GDS that every ring is
 closed around its devices and that every row of gates ends in the dummies its cell name
-declares. The size sweeps are in `tests/cases/pairs.tcl`, `mirrors.tcl`, `mims.tcl` and
+declares. A block (the OTAs, the limiter, the bias, cuarel_taco) is judged by the ring list
+that its generator writes beside its GDS: each listed ring must be one hole of the tap holding
+exactly its listed devices, so a cut wall between two stacked rows fails. The size sweeps are in `tests/cases/pairs.tcl`, `mirrors.tcl`, `mims.tcl` and
 `rings.tcl`, and the datasheet is `doc/primitives.md`. What is not built or not met yet is
 listed in `signoff/pending`.
 
@@ -60,7 +62,7 @@ oscillator's datasheet are in `doc/taco.md`.
 | `make taco-osc-faults` | the planted faults with the oscillator benches: OTA1's pair at half width and the open limiter (outside CI) |
 | `signoff sim analysis/crossings_oscillator.toml BENCH --samples 0 --corner NAME` | the oscillator's tuning or start-up bench on the full RC extraction at one corner beyond the specification (outside CI, about an hour of CPU) |
 | `make taco-plots` | the plots of `doc/taco.md` from the last `make taco-osc` |
-| `make rules` | runs the layout rule script on the GDS of every swept instance |
+| `make rules` | runs the layout rule script on the GDS of every swept instance and every block |
 | `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off, the mim_value stand-in and the sizing study, and ends with `N passed, N failed` |
 | `make cells` | copies freshly built SPICE views, the cell list and the pair, mirror and MiM testbenches over the committed ones |
 | `make mim-value` | the stand-in for the mim_value row (see `signoff/pending`), on the last sign-off run |
