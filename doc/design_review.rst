@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-We keep this table of the findings from the one review round of the plan, made before any
-design work started (Design review of the plan). The reviewers looked for failures in
+We keep this table of the findings from the review of the plan (Design review of the plan).
+Its first round was made before any design work started. The reviewers looked for failures in
 ordinary operation (O), at limits, errors and mode changes (L) and against the budgets (B).
 Every finding changed the plan, and no requirement or limit was eased. The review graded
 only O6 (minor, listed here as low). The other grades are ours. Sections in the fix column
@@ -280,3 +280,82 @@ until the quad and tuning benches exist.
        ``benches/headroom_cells.sp`` repeats the sweep on every finger of the extracted OTA
        cells in ``make taco`` (rows ota_headroom_low and ota_headroom_high): at least 30.4 mV
        at ss and ICTRL_max (run T of doc/ota.md).
+
+Third round: the simulation view, the benches' time and the block rings
+-----------------------------------------------------------------------
+
+A third round (V1 to V5) read the plan after its changes to sections 5.2, 6.1, 6.2 and 9,
+the oscillator's locked limits and configuration and the datasheets of the sizing study, the
+OTA cells and the limiter, without simulation (Design review of the plan, third round). Four
+findings held and changed the plan; V5 was refuted by the sign-off command's documentation.
+The grades are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run and status
+   * - V1
+     - A planted layout fault is simulated on a view that its copy never built. If the
+       reduced view comes from an extraction made apart from the fault's ``make views``, the
+       OTA1 W-halved copy keeps OTA1's full pair (f_high at ss 142.3 MHz) and the fault reads
+       as not caught; the limiter-open entry likewise sees a working limiter.
+     - high
+     - cuarel: architecture, section 6.1: the configuration and every [[fault]] build name
+       the target that runs ``signoff extract`` on the tree it stands in and then the
+       reduction; the view's first line records the digest of its GDS.
+     - open. The view is not built yet, so the oscillator benches and their faults still run
+       on signoff's full RC extraction of each copy (``analysis/oscillator.toml``, run G of
+       doc/taco.md), which every copy rebuilds. The short test with the W-halved patch comes
+       with the view.
+   * - V2
+     - The limiter-open fault cannot fail the locked amplitude row: without a limiter the
+       extracted OTAs clip at 345 and 356 mVpp, inside 150 to 400 mVpp.
+     - medium
+     - cuarel: architecture, section 6.4: three entries, on lvs, the locked amplitude row and
+       the block's own row amplitude_limit, set from OTA2's headroom at ss and -40 C.
+     - row amplitude_limit (288 mVpp, derived beside it in ``signoff/taco.toml`` and in
+       doc/taco.md) and the entry ``limiter_open_amplitude_limit`` of
+       ``analysis/oscillator.toml``. The lvs entry is caught in CI. The locked-row entry is
+       not caught (219.9 to 322.2 mVpp, run G), and the intact oscillator already fails
+       amplitude_limit at the fourth and fifth points of every corner (up to 312.9 mVpp, run
+       T3), so the new entry cannot be caught either; all three are on
+       ``signoff/pending`` (``taco:spec:amplitude_limit``,
+       ``miss:fault:limiter_open_amplitude`` and ``miss:fault:limiter_open_amplitude_limit``).
+   * - V3
+     - The budget of section 9 does not close at 45 minutes: about 320 CPU-min, 50 wall
+       minutes on 8 cores, with every release 2 bench on the pruned view.
+     - medium
+     - cuarel: architecture, section 9: table recomputed; ``alter`` of the ICTRL source
+       without reset; 5-cycle quad windows; the tail unit as one finger of its width named
+       as the lever.
+     - open. Neither the view nor the one-finger tail unit is built, and the minutes of each
+       phase are not yet measured against section 9. The oscillator benches stay outside CI
+       (the ``taco:spec:*`` rows of ``signoff/pending``).
+   * - V4
+     - The ring rule cannot judge a block: OTA1's eight tail rows share their ptap walls, so
+       "one hole holding every device" fails the intact OTA, and "every device in some hole"
+       passes a cut wall between two tail rows.
+     - high
+     - cuarel: architecture, section 5.2: each block writes its ring list beside its layout;
+       every listed ring is one hole holding exactly its devices; the block's planted cut is
+       on a shared inner wall.
+     - fixed: ``gen/geom.tcl`` writes every cell's ring list, ``blocks/build.tcl`` puts each
+       block's beside its GDS, and ``make rules`` (a CI step) runs ``rules/check.py`` on every
+       primitive and block. ``tests/test_rules.py`` covers an intact stack and the built
+       blocks, a cut outer wall, a cut inner wall (at 5 nm and at a tap width), a listed
+       device that is not drawn, an unlisted diffusion, a ring of the wrong kind, a garbled
+       and a missing list. The planted cut between TAIL4 and TAIL5 of OTA1
+       (``ota_tail_wall_cut``, ``signoff/taco.toml``) is caught (run W of doc/taco.md).
+   * - V5
+     - Refuted: ``reset`` would redraw the mismatch, so the two ends of a quad sample would
+       be different circuits.
+     - none
+     - None needed: a spec bench run is one sample and keeps its mismatch across
+       ``alterparam`` and ``reset`` (the sign-off command's documentation of spec benches).
+     - no change; the quad bench, not built yet, is to change ICTRL by ``alter`` without
+       reset for V3.

@@ -26,6 +26,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | XS | `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner CORNER` on commit e55a26a | the start-up bench on the full RC extraction at ss, -40 C (high R and C) and at ff, 125 C, 1.33 V (low R and C) |
 | XS2 | the command of run XS on commit 8c490e3 | the start-up bench on the full RC extraction at ss with low R and C and at ff with high R and C, both at 27 C and 1.4 V, sharing the cores with run G |
 | XT | `signoff sim analysis/crossings_oscillator.toml tuning --samples 0 --corner CORNER` on commit 8c490e3 | the tuning bench on the full RC extraction at the four crossings, 36 cycles a point, all four at once beside run G |
+| W | `signoff run signoff/taco.toml --only faults` on commit fcd4243 | the faults of `signoff/taco.toml`: the pair spacing cut, the open limiter's LVS entry and the cut wall between OTA1's tail rows |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
 
@@ -175,7 +176,18 @@ within 1 ns and 0.1 mVpp.
 | settling at 6 uA (us) | at most 1 | 0.183 | 0.210 | 0.161 |
 | settling at 60 uA (us) | at most 1 | 0.028 | 0.036 | 0.024 |
 
-Every row is met at every corner.
+Every locked row is met at every corner.
+
+The block's own row amplitude_limit (signoff/taco.toml) holds every point at or below 288 mVpp,
+the amplitude where OTA2's pair leaves saturation at ss, -40 C and ICTRL_max. Between the two
+headroom sweeps of doc/ota.md on the extracted cells, +27.9 mV at 200 mVpp (run X2) and -35.0
+mV at 400 mVpp (run X), the least vds - vdsat falls about linearly with the amplitude, since
+the gate's peak rises by half of it: zero at 200 + 200 x 27.9 / 62.9 = 288.7 mVpp. The locked
+amplitude row's 400 mVpp lies beyond that, so it cannot tell a limiter that holds the amplitude
+from OTAs that clip. Against run T3's values the row is not met: the fourth and fifth points
+read 291.0 and 312.2 mVpp at tt, 289.1 and 312.9 at ss, 289.3 and 312.4 at ff (the greater
+output), the first three points 220.7 to 267.5 mVpp. It is listed as
+`taco:spec:amplitude_limit`, with the late limiter (`miss:limiter:late`) as its cause.
 
 ![Frequency and amplitude against ICTRL](img/taco_tuning.png)
 
@@ -224,6 +236,8 @@ by as much; run F checks the faults of run P through signoff.
 | OTA1's pair at half width | spec:tuning_high, `analysis/oscillator.toml` | G at tt, ss and ff (F at tt and ss) | caught at all three: the top point stops oscillating, so f_high reads 0 MHz and the row fails; at ss the fourth point dies too |
 | limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C, C2 | caught by LVS |
 | limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | G at tt, ss and ff (F at tt and ss) | not caught: 219.9 to 322.2 mVpp over every point of the three corners, inside 150 to 400 mVpp |
+| limiter input open in the top cell | spec:amplitude_limit, `analysis/oscillator.toml` | not run | cannot be caught while the intact oscillator already fails the row at the fourth and fifth points of every corner (run T3); listed as `miss:fault:limiter_open_amplitude_limit` |
+| wall cut between OTA1's tail rows TAIL4 and TAIL5 | the rule script on `build/blocks/cuarel_ota1.gds`, `signoff/taco.toml` | W | caught: "ring TAIL4 not closed: its hole also holds TAIL5/d1 of ring TAIL5" |
 
 Run G ran `make taco-osc-faults` on the final layout with patience 9 in
 `analysis/oscillator.toml`. Each fault re-runs the tuning bench on its patched copy, two
