@@ -5,7 +5,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims taco taco-osc taco-osc-faults taco-plots ota-report rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study crossings-taco clean
+.PHONY: all prims taco taco-view taco-full taco-osc taco-osc-faults taco-plots ota-report rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study crossings-taco clean
 
 all: prims taco
 
@@ -34,6 +34,16 @@ cells: views
 	cp build/views/mirror.sp benches/mirror.sp
 	cp build/views/mim.sp benches/mim.sp
 
+# SIMULATION VIEW of cuarel_taco (analysis/view.py), from signoff's full RC extraction of the
+# tree it stands in; made again on every call, so that a fault's copy simulates its own layout.
+# It reads the pex check's netlist because `signoff extract` writes nothing for a layout that
+# does not match its schematic, as a planted fault's copy may not.
+VIEW := build/view/cuarel_taco.spice
+taco-view: views
+	signoff run signoff/taco.toml --only pex -D taco_view= --out build/view/pex
+	$(PYTHON) -m analysis.view build/view/pex/netlists/cuarel_taco.spice \
+		build/view/pex/cells/cuarel_taco/layout.gds $(VIEW)
+
 # LAYOUT RULES AND SIGN-OFF
 # Every primitive by its name's ring rule, every block by the ring list beside its GDS
 rules: views
@@ -42,18 +52,22 @@ rules: views
 prims: rules
 	signoff run signoff/prims.toml
 
-taco: views
+taco: taco-view
 	signoff run signoff/taco.toml
 
 # The oscillator benches on the full RC extraction of cuarel_taco at tt, ss and ff, and their
 # planted faults; outside CI, since one corner costs about an hour of CPU. A missed row is kept
 # in the run and fails the target at the end.
 OSC := build/oscillator
-taco-osc: views
+taco-osc: taco-view
 	signoff sim analysis/oscillator.toml tuning startup --samples 0 --out $(OSC)
 
-taco-osc-faults: views
+taco-osc-faults: taco-view
 	signoff run analysis/oscillator.toml --only faults
+
+# The same benches on the full RC extraction, before a release
+taco-full: views
+	signoff sim analysis/oscillator.toml tuning startup --samples 0 -D taco_view= --out build/oscillator_full
 
 # Datasheet plots of doc/taco.md from the last `make taco-osc`
 taco-plots:
@@ -63,7 +77,7 @@ taco-plots:
 # The schematics carry no junctions or wiring and miss the damping row, which signoff sim
 # reports with exit 1; only a run that fails outright stops the report.
 OTA := build/ota
-ota-report: views
+ota-report: taco-view
 	signoff sim signoff/taco.toml ota headroom --samples 0 --schematic --out $(OTA)/schematic; \
 		[ $$? -le 1 ]
 	$(PYTHON) -m analysis.ota --report $(OTA)/schematic build/signoff/taco > $(OTA)/report.md
@@ -139,7 +153,7 @@ crossings-study:
 
 # The OTA, limiter and bias benches on the extracted cells beyond the corners, once outside
 # CI; a missed row is kept in the log and fails the target at the end.
-crossings-taco: views
+crossings-taco: taco-view
 	status=0; \
 	for corner in $(CROSSINGS); do \
 		signoff sim analysis/crossings_taco.toml ota headroom limiter bias --samples 0 --corner $$corner \

@@ -19,3 +19,6 @@
 * Half the amplitude of OUTI and OUTQ at the five points of the tuning bench, the mean of tt,
 * ss and ff on the full extraction (doc/taco.md, run O), for each point's .ic
 .param tuning_kick1=0.116 tuning_kick2=0.117 tuning_kick3=0.125 tuning_kick4=0.142 tuning_kick5=0.154
+* OUTI's capacitance for the kick's charge: C1 between its 1033 fF at ff and 1328 fF at ss
+* (doc/sizing.md) with the bench load
+.param tuning_kick_c=1.2p

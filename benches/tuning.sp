@@ -22,10 +22,13 @@ XDUT vdd 0 ictrl en outi outq cuarel_taco
 CL1 outi 0 {cload}
 CL2 outq 0 {cload}
 
-* Every point starts near its final amplitude: OUTI at VCM plus half the amplitude that
-* benches/taco_range.sp expects there. A new .ic needs a reset, which keeps the run's mismatch.
-.param kick=0.1
-.ic v(outi)={vcm+kick} v(outq)={vcm}
+* Every point starts near its final amplitude. Each transient restarts from the .ic at VCM, and
+* Ikick then lifts OUTI by half the amplitude that benches/taco_range.sp expects there, with a
+* 60 ps charge on the node's capacitance. Between points only Ictrl and Ikick change, by alter:
+* a reset would read the deck and the models again (about 11 s).
+.csparam kick_c = {tuning_kick_c}
+Ikick 0 outi pulse(0 0 0 10p 10p 50p 1)
+.ic v(outi)={vcm} v(outq)={vcm}
 
 .control
 set num_threads=1
@@ -38,9 +41,8 @@ compose kicks values $&kick_1 $&kick_2 $&kick_3 $&kick_4 $&kick_5
 foreach point 1 2 3 4 5
   let index = $point - 1
   let current = ictrl_lo*ictrl_step^index
-  let kick = kicks[index]
-  alterparam kick = $&kick
-  reset
+  let kick_i = kicks[index]*kick_c/60p
+  alter @ikick[pulse] = [ 0 $&kick_i 0 10p 10p 50p 1 ]
   let period = 1/(f_lo*f_step^index)
   let tstep = period/100
   let tstop = cycles*period

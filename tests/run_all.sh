@@ -18,7 +18,7 @@ step() {
     fi
 }
 
-step build make views
+step build make views taco-view
 step tcltest make --no-print-directory unit-tcl
 step pytest make --no-print-directory unit-py
 step rules make --no-print-directory rules

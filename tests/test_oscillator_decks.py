@@ -70,6 +70,29 @@ def test_tuning_deck_swapped_outputs(tmp_path):
     assert phases == pytest.approx([180.0] * 5, abs=0.5)
 
 
+# OUTI as a capacitor of the kick's size, discharged to VCM slowly: every point restarts from
+# the .ic at VCM, and the kick lifts OUTI by that point's kick, not by the points' sum.
+def test_tuning_deck_kick(tmp_path):
+    standin = "\n".join([
+        f".include {ROOT / 'benches' / 'taco_range.sp'}",
+        ".subckt cuarel_taco VDD VSS ICTRL EN OUTI OUTQ",
+        "CI OUTI VSS {tuning_kick_c-cload}",
+        "RI OUTI MID 1g",
+        "VM MID VSS 0.81",
+        "RQ OUTQ MID 1k",
+        "RC ICTRL VSS 10k",
+        ".ends", ""])
+    run = run_deck(ROOT / "benches" / "tuning.sp", tmp_path, standin)
+    assert run.returncode == 0, run.stderr[-2000:]
+    kicks = [0.116, 0.117, 0.125, 0.142, 0.154]
+    for point, kick in enumerate(kicks, 1):
+        rows = [line.split() for line in (tmp_path / f"tuning_{point}.dat").read_text().splitlines()[1:]]
+        start = [float(row[1]) for row in rows if float(row[0]) == 0.0]
+        after = [float(row[1]) for row in rows if 100e-12 <= float(row[0]) <= 300e-12]
+        assert start and start[0] == pytest.approx(0.81, abs=1e-3)
+        assert after and after[0] - 0.81 == pytest.approx(kick, rel=0.01)
+
+
 def test_tuning_deck_dead(tmp_path):
     run = run_deck(ROOT / "benches" / "tuning.sp", tmp_path, standin(amplitude="0"))
     assert run.returncode == 0, run.stderr[-2000:]

@@ -46,19 +46,26 @@ switches and the VCM divider with its decoupling. The oscillator (`blocks/taco.t
 park switches in one cell, wired through metal2 channels. `signoff/taco.toml` signs off all of
 them on their RC extraction, with the limiter's and the bias's own rows. The tuning and
 start-up benches (`benches/tuning.sp`, `benches/startup.sp`, post scripts `analysis/tuning.py`
-and `analysis/startup.py`) run on the full RC extraction of cuarel_taco only outside CI
-(`make taco-osc`), because one corner costs about an hour of CPU there; their figures and the
-oscillator's datasheet are in `doc/taco.md`.
+and `analysis/startup.py`) run only outside CI (`make taco-osc`), because one corner costs
+about an hour of CPU on the full RC extraction; their figures and the oscillator's datasheet
+are in `doc/taco.md`. cuarel_taco is simulated on a reduced view of signoff's own RC
+extraction (`make taco-view`, `analysis/view.py`): a resistor is dropped where its
+conductance is below 1% of the total at both its nodes and the nodes stay joined without it,
+and every device and capacitor is kept. The view is made again from the tree on every call,
+so a planted fault's copy simulates its own layout, and `make taco-full` runs the same benches
+on the full extraction.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | draws every swept instance and the OTAs, runs the layout rule script, `signoff run signoff/prims.toml` and `signoff run signoff/taco.toml` |
-| `make taco` | `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, the limiter, the bias and cuarel_taco, the OTA, limiter and bias benches at tt, ss and ff on the extraction, and the pair spacing and open limiter faults |
+| `make taco` | the simulation view, then `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, the limiter, the bias and cuarel_taco, the OTA, limiter and bias benches at tt, ss and ff on the extraction, and the pair spacing, open limiter and cut tail wall faults |
 | `make ota-report` | the OTA benches on the generated schematics, and tables of schematic against extraction from the last `make taco` |
 | `make crossings-taco` | the OTA, limiter and bias benches on the extraction once beyond the corners (outside CI) |
-| `make taco-osc` | the tuning and start-up benches of cuarel_taco on its full RC extraction at tt, ss and ff (outside CI) |
+| `make taco-view` | signoff's RC extraction of every cell of `signoff/taco.toml` (its pex check) and the simulation view of cuarel_taco from it, `build/view/cuarel_taco.spice` |
+| `make taco-osc` | the tuning and start-up benches of cuarel_taco on its simulation view at tt, ss and ff (outside CI) |
+| `make taco-full` | the same benches on the full RC extraction (outside CI, before a release) |
 | `make taco-osc-faults` | the planted faults with the oscillator benches: OTA1's pair at half width and the open limiter (outside CI) |
 | `signoff sim analysis/crossings_oscillator.toml BENCH --samples 0 --corner NAME` | the oscillator's tuning or start-up bench on the full RC extraction at one corner beyond the specification (outside CI, about an hour of CPU) |
 | `make taco-plots` | the plots of `doc/taco.md` from the last `make taco-osc` |
