@@ -5,7 +5,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 PYTHON  ?= python3
 CASES   := tests/cases/pairs.tcl tests/cases/mirrors.tcl tests/cases/mims.tcl tests/cases/rings.tcl
 
-.PHONY: all prims taco taco-view taco-full taco-osc taco-osc-faults taco-plots ota-report rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study crossings-taco clean
+.PHONY: all prims taco taco-view taco-full taco-osc taco-osc-faults view-check taco-quad-sample taco-quad taco-plots ota-report rules views cells unit unit-tcl unit-py test crossings pictures mim-value study crossings-study crossings-taco clean
 
 all: prims taco
 
@@ -55,23 +55,49 @@ prims: rules
 taco: taco-view
 	signoff run signoff/taco.toml
 
-# The oscillator benches on the full RC extraction of cuarel_taco at tt, ss and ff, and their
-# planted faults; outside CI, since one corner costs about an hour of CPU. A missed row is kept
-# in the run and fails the target at the end.
+# The oscillator benches on the simulation view at tt, ss and ff, as `make taco` runs them,
+# without the rest of the sign-off. A missed row is kept in the run and fails the target.
 OSC := build/oscillator
 taco-osc: taco-view
-	signoff sim analysis/oscillator.toml tuning startup --samples 0 --out $(OSC)
+	signoff sim signoff/taco.toml tuning startup --samples 0 --out $(OSC)
 
+# The planted faults that the oscillator rows do not catch today (analysis/oscillator.toml)
 taco-osc-faults: taco-view
-	signoff run analysis/oscillator.toml --only faults
+	signoff run analysis/oscillator.toml --only faults --out build/oscillator_faults
 
 # The same benches on the full RC extraction, before a release
 taco-full: views
-	signoff sim analysis/oscillator.toml tuning startup --samples 0 -D taco_view= --out build/oscillator_full
+	signoff sim signoff/taco.toml tuning startup --samples 0 -D taco_view= --out build/oscillator_full
 
-# Datasheet plots of doc/taco.md from the last `make taco-osc`
+# The view held against the full RC extraction at one point of each bench kind: the top tuning
+# point and the start-up at ICTRL_min, at ss (analysis/viewcheck.py). The two runs go side by
+# side. Their exit status is not the verdict, since the top point misses amplitude_limit on both
+# (signoff/pending); a run that fails to write its figures fails the comparison. It reads the
+# view of the last `make taco-view` and does not make it again, as the test script runs it
+# beside signoff's run on that view.
+CHECK := build/viewcheck
+CHECK_AT := --corner ss --samples 0 --at tuning_first=5 --at tuning_last=5 --at startup_first=1 --at startup_last=1
+view-check:
+	rm -rf $(CHECK)
+	signoff sim signoff/taco.toml tuning startup $(CHECK_AT) -j 2 --out $(CHECK)/view > $(CHECK).view.log 2>&1 & \
+	signoff sim signoff/taco.toml tuning startup $(CHECK_AT) -j 2 -D taco_view= --out $(CHECK)/full > $(CHECK).full.log 2>&1 & \
+	wait
+	status=0; for bench in tuning startup; do \
+		$(PYTHON) -m analysis.viewcheck $(CHECK)/view/spec/$$bench/ss_* $(CHECK)/full/spec/$$bench/ss_* || status=1; \
+	done; \
+	[ $$status -eq 0 ] || tail -n 20 $(CHECK).view.log $(CHECK).full.log; exit $$status
+
+# One mismatch sample of the quad bench at each corner, and the bench's 30 samples
+taco-quad-sample: taco-view
+	signoff sim analysis/quad.toml quad --samples 1 --out build/quad_sample
+
+taco-quad: taco-view
+	signoff sim analysis/quad.toml quad --samples 30 --out build/quad
+
+# Datasheet plots of doc/taco.md from the last `make taco`
+SIGNED := build/signoff/taco
 taco-plots:
-	$(PYTHON) doc/taco_plots.py $(OSC)/spec/values.csv $(OSC)/spec/startup/ss/startup_1.dat doc/img
+	$(PYTHON) doc/taco_plots.py $(SIGNED)/spec/values.csv $(SIGNED)/spec/startup/ss/startup_1.dat doc/img
 
 # The OTA benches on the generated schematics, against the extraction of the last `make taco`.
 # The schematics carry no junctions or wiring and miss the damping row, which signoff sim

@@ -12,15 +12,16 @@ TAIL = 0.2                      # of the record, for the current of a dead point
 DEAD = (("amp_mvpp", 0.0), ("amp_mvpp", 0.0), ("phase_err_deg", 180.0), ("point_f_mhz", 0.0))
 
 
-def measure(data):
-    """Window B, frequency, amplitudes and phase error of a running point, or None."""
+def measure(data, cycles=waves.CYCLES):
+    """Window B, frequency, amplitudes and phase error of a running point, or None; each window
+    holds the given count of cycles."""
     time = data["time"]
     outputs = [data[name] for name in OUTPUTS]
     edges = [waves.rising(time, values, waves.middle(time, values, 0.5)) for values in outputs]
-    if min(len(found) for found in edges) < waves.CROSSINGS:
+    if min(len(found) for found in edges) < 2 * cycles + 1:
         return None
 
-    first, last = waves.windows(edges[0])
+    first, last = waves.windows(edges[0], cycles)
     amplitudes = []
     for values in outputs:
         before = waves.mvpp(time, values, first)
@@ -29,7 +30,7 @@ def measure(data):
             return None
         amplitudes.append(final)
 
-    frequency = waves.CYCLES / (last[1] - last[0])
+    frequency = cycles / (last[1] - last[0])
     lag = waves.wrap(waves.phase(time, outputs[0], last, frequency)
                      - waves.phase(time, outputs[1], last, frequency))
     return {"window": last, "f_mhz": frequency / 1e6, "amplitudes": amplitudes,

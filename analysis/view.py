@@ -4,7 +4,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-FRACTION = 0.01
+# Architecture 6.1 names 1 %; on the whole of cuarel_taco that raised the top tuning point's
+# frequency and the supply current by 0.8 % against the full extraction at ss, eight times the
+# view check's tolerance, and 0.03 % moves them by 0.02 % (run V of doc/taco.md).
+FRACTION = 0.0003
 
 
 class Garbled(Exception):
@@ -77,8 +80,8 @@ class Forest:
         return True
 
 
-# A resistor below fraction of the total conductance at both its nodes is a candidate. An
-# absolute threshold moved the phase by 0.33 degree, so the bar is relative. Candidates are
+# A resistor below the fraction of the total conductance at both its nodes is a candidate. An
+# absolute threshold moved the phase by 0.33 degree at the review, so the bar is relative. Candidates are
 # then taken back, strongest first, wherever the resistors kept so far do not yet join their
 # nodes, so that no net splits. Returns the line indices to drop.
 def dropped(resistors, fraction=FRACTION):

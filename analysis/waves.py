@@ -103,9 +103,9 @@ def rising(time, values, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def windows(edges):
-    """The last two runs of CYCLES cycles, each as (start, end)."""
-    return (edges[-CROSSINGS], edges[-CYCLES - 1]), (edges[-CYCLES - 1], edges[-1])
+def windows(edges, cycles=CYCLES):
+    """The last two runs of the given count of cycles, each as (start, end)."""
+    return (edges[-2 * cycles - 1], edges[-cycles - 1]), (edges[-cycles - 1], edges[-1])
 
 
 def mvpp(time, values, window):

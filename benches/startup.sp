@@ -2,13 +2,16 @@
 
 * benches/taco_range.sp supplies the range, the frequencies expected at ss and the bench load.
 * The run starts from the operating point with EN low, so OUTI is parked at VDD and OUTQ at VCM,
-* and lasts the settling limit plus two windows of 10 cycles and two spare cycles.
+* and lasts the settling limit plus two windows of 10 cycles and two spare cycles. startup_first
+* and startup_last choose the settings (both by default), as the view's check runs one.
 .csparam ictrl_lo = {ictrl_min/diode_ratio}
 .csparam ictrl_hi = {ictrl_max/diode_ratio}
 .csparam f_lo = {f_expect_lo}
 .csparam f_hi = {f_expect_hi}
 .csparam enable = {startup_enable}
 .csparam settle_limit = {startup_limit}
+.csparam first = {startup_first}
+.csparam last = {startup_last}
 
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 {startup_enable} 0 {startup_enable+1n} {vdd})
@@ -23,7 +26,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outi) v(outq)
+let count = 0
 foreach setting 1 2
+  if $setting < first or $setting > last
+    continue
+  end
+  let count = count + 1
   if $setting = 1
     let current = ictrl_lo
     let period = 1/f_lo
@@ -35,10 +43,10 @@ foreach setting 1 2
   let tstop = enable + settle_limit + 22*period
   alter Ictrl dc = $&current
   tran $&tstep $&tstop 0 $&tstep
-  wrdata startup_{$setting}.dat v(outi) v(outq)
+  wrdata startup_{$&count}.dat v(outi) v(outq)
   destroy all
 end
-echo startup_points = 2
+echo startup_points = $&count
 let enable_ns = enable*1e9
 echo startup_enable_ns = $&enable_ns
 .endc

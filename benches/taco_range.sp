@@ -22,3 +22,8 @@
 * OUTI's capacitance for the kick's charge: C1 between its 1033 fF at ff and 1328 fF at ss
 * (doc/sizing.md) with the bench load
 .param tuning_kick_c=1.2p
+* The points of the tuning bench and the settings of the start-up bench that a run makes
+.param tuning_first=1 tuning_last=5 startup_first=1 startup_last=2
+* 25 cycles a quad setting: from the kick the view's points settle to within 0.5 % in about
+* 15 cycles at tt, ss and ff (run V of doc/taco.md), and two windows of 5 follow
+.param quad_cycles=25

@@ -2,7 +2,8 @@
 
 * benches/taco_range.sp supplies the range, the frequencies expected at ss and the bench load.
 * Each point runs a fixed count of cycles of its expected period at a step of a hundredth of
-* it; analysis/tuning.py measures the last two windows of 10 cycles.
+* it; analysis/tuning.py measures the last two windows of 10 cycles. tuning_first and
+* tuning_last choose a run of the points (all five by default), as the view's check runs one.
 .csparam ictrl_lo = {ictrl_min/diode_ratio}
 .csparam ictrl_hi = {ictrl_max/diode_ratio}
 .csparam f_lo = {f_expect_lo}
@@ -13,6 +14,8 @@
 .csparam kick_3 = {tuning_kick3}
 .csparam kick_4 = {tuning_kick4}
 .csparam kick_5 = {tuning_kick5}
+.csparam first = {tuning_first}
+.csparam last = {tuning_last}
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -38,7 +41,12 @@ save v(outi) v(outq) i(vdd) i(vic)
 let ictrl_step = (ictrl_hi/ictrl_lo)^0.25
 let f_step = (f_hi/f_lo)^0.25
 compose kicks values $&kick_1 $&kick_2 $&kick_3 $&kick_4 $&kick_5
+let count = 0
 foreach point 1 2 3 4 5
+  if $point < first or $point > last
+    continue
+  end
+  let count = count + 1
   let index = $point - 1
   let current = ictrl_lo*ictrl_step^index
   let kick_i = kicks[index]*kick_c/60p
@@ -48,9 +56,9 @@ foreach point 1 2 3 4 5
   let tstop = cycles*period
   alter Ictrl dc = $&current
   tran $&tstep $&tstop 0 $&tstep
-  wrdata tuning_{$point}.dat v(outi) v(outq) i(vdd) i(vic)
+  wrdata tuning_{$&count}.dat v(outi) v(outq) i(vdd) i(vic)
   destroy all
 end
-echo tuning_points = 5
+echo tuning_points = $&count
 .endc
 .end

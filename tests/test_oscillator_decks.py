@@ -123,3 +123,69 @@ def test_startup_deck_never_starts(tmp_path):
     result = post("startup", tmp_path, run)
     assert result.returncode != 0
     assert "settle_us" not in result.stdout
+
+
+# tuning_first and tuning_last run one point alone: the top point, written as the run's only one
+def test_tuning_deck_one_point(tmp_path):
+    run = run_deck(ROOT / "benches" / "tuning.sp", tmp_path,
+                   standin() + ".param tuning_first=5 tuning_last=5\n")
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert not (tmp_path / "tuning_2.dat").exists()
+    result = post("tuning", tmp_path, run)
+    assert result.returncode == 0, result.stderr
+    found = {name: float(value) for name, value in
+             (line.split(" = ") for line in result.stdout.splitlines())}
+    expected = HZ_PER_VOLT * ictrl(4) * ICTRL_OHMS / 1e6
+    assert found["f_low_mhz"] == pytest.approx(expected, rel=2e-3)
+    assert found["f_high_mhz"] == pytest.approx(expected, rel=2e-3)
+    assert found["dead_points"] == 0
+
+
+# startup_first and startup_last run ICTRL_min alone: it settles within a cycle of the lowest
+# frequency, and only one setting is written
+def test_startup_deck_one_setting(tmp_path):
+    run = run_deck(ROOT / "benches" / "startup.sp", tmp_path,
+                   standin(amplitude=growing()) + ".param startup_first=1 startup_last=1\n")
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert not (tmp_path / "startup_2.dat").exists()
+    result = post("startup", tmp_path, run)
+    assert result.returncode == 0, result.stderr
+    found = {name: float(value) for name, value in
+             (line.split(" = ") for line in result.stdout.splitlines())}
+    period = 1 / (HZ_PER_VOLT * ictrl(0) * ICTRL_OHMS) * 1e6
+    assert abs(found["settle_us"] - TAU * math.log(10) * 1e6) <= period
+
+
+# QUAD
+def test_quad_deck_settings(tmp_path):
+    run = run_deck(ROOT / "benches" / "quad.sp", tmp_path, standin(lag="pi/2 + 0.05"))
+    assert run.returncode == 0, run.stderr[-2000:]
+    result = post("quad", tmp_path, run)
+    assert result.returncode == 0, result.stderr
+    errors = [float(value) for name, value in
+              (line.split(" = ") for line in result.stdout.splitlines()) if name == "phase_err_deg"]
+    assert errors == pytest.approx([math.degrees(0.05)] * 2, abs=0.05)
+    # ICTRL_min and then ICTRL_max, each for quad_cycles of the period expected at ss
+    for setting, (point, expected) in enumerate(((0, 20e6), (4, 140e6)), 1):
+        rows = (tmp_path / f"quad_{setting}.dat").read_text().splitlines()[1:]
+        assert float(rows[-1].split()[0]) == pytest.approx(25 / expected, rel=1e-3)
+
+
+def test_quad_deck_kick(tmp_path):
+    standin = "\n".join([
+        f".include {ROOT / 'benches' / 'taco_range.sp'}",
+        ".subckt cuarel_taco VDD VSS ICTRL EN OUTI OUTQ",
+        "CI OUTI VSS {tuning_kick_c-cload}",
+        "RI OUTI MID 1g",
+        "VM MID VSS 0.81",
+        "RQ OUTQ MID 1k",
+        "RC ICTRL VSS 10k",
+        ".ends", ""])
+    run = run_deck(ROOT / "benches" / "quad.sp", tmp_path, standin)
+    assert run.returncode == 0, run.stderr[-2000:]
+    for setting, kick in ((1, 0.116), (2, 0.154)):
+        rows = [line.split() for line in (tmp_path / f"quad_{setting}.dat").read_text().splitlines()[1:]]
+        start = [float(row[1]) for row in rows if float(row[0]) == 0.0]
+        after = [float(row[1]) for row in rows if 100e-12 <= float(row[0]) <= 300e-12]
+        assert start and start[0] == pytest.approx(0.81, abs=1e-3)
+        assert after and after[0] - 0.81 == pytest.approx(kick, rel=0.01)
