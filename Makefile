@@ -70,26 +70,36 @@ taco-full: views
 	signoff sim signoff/taco.toml tuning startup --samples 0 -D taco_view= --out build/oscillator_full
 
 # The view held against the full RC extraction at one point of each bench kind: the top tuning
-# point and the start-up at ICTRL_min, at ss (analysis/viewcheck.py). The two runs go side by
-# side. Their exit status is not the verdict, since the top point misses amplitude_limit on both
-# (signoff/pending); a run that fails to write its figures fails the comparison. It reads the
-# view of the last `make taco-view` and does not make it again, as the test script runs it
-# beside signoff's run on that view.
+# point and the start-up at ICTRL_min, at ss (analysis/viewcheck.py). The four runs go side by
+# side, one for each bench and netlist, since signoff refuses a parameter that a deck does not
+# use. Their exit status is not the verdict, since the top point misses amplitude_limit on both
+# netlists (signoff/pending); a run that fails to write its figures fails the comparison. It
+# reads the view of the last `make taco-view` and does not make it again, as the test script
+# runs it beside signoff's run on that view.
 CHECK := build/viewcheck
-CHECK_AT := --corner ss --samples 0 --at tuning_first=5 --at tuning_last=5 --at startup_first=1 --at startup_last=1
+CHECK_AT_tuning := --at tuning_first=5 --at tuning_last=5
+CHECK_AT_startup := --at startup_first=1 --at startup_last=1
 view-check:
 	rm -rf $(CHECK)
-	signoff sim signoff/taco.toml tuning startup $(CHECK_AT) -j 2 --out $(CHECK)/view > $(CHECK).view.log 2>&1 & \
-	signoff sim signoff/taco.toml tuning startup $(CHECK_AT) -j 2 -D taco_view= --out $(CHECK)/full > $(CHECK).full.log 2>&1 & \
+	for bench in tuning startup; do \
+		for netlist in view full; do \
+			flags="$$( [ $$netlist = full ] && echo '-D taco_view=' )"; \
+			case $$bench in tuning) at="$(CHECK_AT_tuning)" ;; *) at="$(CHECK_AT_startup)" ;; esac; \
+			signoff sim signoff/taco.toml $$bench --corner ss --samples 0 $$at -j 1 $$flags \
+				--out $(CHECK)/$$bench.$$netlist > $(CHECK).$$bench.$$netlist.log 2>&1 & \
+		done; \
+	done; \
 	wait
 	status=0; for bench in tuning startup; do \
-		$(PYTHON) -m analysis.viewcheck $(CHECK)/view/spec/$$bench/ss_* $(CHECK)/full/spec/$$bench/ss_* || status=1; \
+		$(PYTHON) -m analysis.viewcheck $(CHECK)/$$bench.view/spec/$$bench/ss_* \
+			$(CHECK)/$$bench.full/spec/$$bench/ss_* || status=1; \
 	done; \
-	[ $$status -eq 0 ] || tail -n 20 $(CHECK).view.log $(CHECK).full.log; exit $$status
+	[ $$status -eq 0 ] || tail -n 20 $(CHECK).*.log; exit $$status
 
-# One mismatch sample of the quad bench at each corner, and the bench's 30 samples
+# The quad bench at each corner for two mismatch samples, the fewest that signoff sim draws
+# (each run is one sample), and for the row's 30
 taco-quad-sample: taco-view
-	signoff sim analysis/quad.toml quad --samples 1 --out build/quad_sample
+	signoff sim analysis/quad.toml quad --samples 2 --out build/quad_sample
 
 taco-quad: taco-view
 	signoff sim analysis/quad.toml quad --samples 30 --out build/quad

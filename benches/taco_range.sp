@@ -12,10 +12,12 @@
 * Frequencies at the ends of the range at ss, the slowest corner (doc/limiter.md, run L); the
 * oscillator benches size their steps and run lengths from them.
 .param f_expect_lo=20meg f_expect_hi=140meg
-* 36 cycles a tuning point: on 26, ss at 34 uA was still growing by 2.7 % between the two
-* windows on the full extraction (run T2 of doc/taco.md), from a dip to 235 mVpp in its first
-* cycles; run alone it settled within 0.1 % from cycle 26 to 44.
-.param tuning_cycles=36 startup_enable=5n startup_limit=1u
+* 26 cycles a tuning point, each from its own kick. Cut short from 36 cycles, the view's runs
+* at tt, ss and ff (run V of doc/taco.md) gave every point's frequency, amplitudes and phase
+* error at 26 within 0.10 %, 0.09 % and 0.012 degree of their figures at 36. Before the kick,
+* every point started from one fixed .ic, and at 26 cycles ss at 34 uA was still growing by
+* 2.7 % between the two windows on the full extraction (run T2).
+.param tuning_cycles=26 startup_enable=5n startup_limit=1u
 * Half the amplitude of OUTI and OUTQ at the five points of the tuning bench, the mean of tt,
 * ss and ff on the full extraction (doc/taco.md, run O), for each point's .ic
 .param tuning_kick1=0.116 tuning_kick2=0.117 tuning_kick3=0.125 tuning_kick4=0.142 tuning_kick5=0.154
@@ -24,6 +26,8 @@
 .param tuning_kick_c=1.2p
 * The points of the tuning bench and the settings of the start-up bench that a run makes
 .param tuning_first=1 tuning_last=5 startup_first=1 startup_last=2
-* 25 cycles a quad setting: from the kick the view's points settle to within 0.5 % in about
-* 15 cycles at tt, ss and ff (run V of doc/taco.md), and two windows of 5 follow
-.param quad_cycles=25
+* 20 cycles a quad setting. The view's tuning runs cut short at each end of the range (run V
+* of doc/taco.md): with windows ending at cycle 13, tt at ICTRL_min still rose more than 2 %
+* between them and read dead; ending at 16 and 20, every end's phase error came within 0.023
+* and 0.010 degree of its figure after 36 cycles.
+.param quad_cycles=20

@@ -308,10 +308,19 @@ The grades are ours.
      - cuarel: architecture, section 6.1: the configuration and every [[fault]] build name
        the target that runs ``signoff extract`` on the tree it stands in and then the
        reduction; the view's first line records the digest of its GDS.
-     - open. The view is not built yet, so the oscillator benches and their faults still run
-       on signoff's full RC extraction of each copy (``analysis/oscillator.toml``, run G of
-       doc/taco.md), which every copy rebuilds. The short test with the W-halved patch comes
-       with the view.
+     - fixed. ``make taco-view`` runs signoff's pex check on the tree it stands in and
+       ``analysis/view.py`` on its netlist, and writes the GDS digest on the view's first
+       line; ``signoff/taco.toml`` reads it through ``extracted``, and every layout fault's
+       build is ``make views taco-view``. ``tests/test_view.py`` covers a resistor each side
+       of the fraction, a resistor below it at one node only, the only bridge, the stronger
+       of two bridges in both orders, a hand ladder, garbled netlists, the built view's
+       digest, and the W-halved patch in a copy, whose view holds 33.75 um of OTA1's pair
+       against 67.5 and OTA2's unchanged. The planted half-width OTA1 runs on its own view in
+       CI (``ota1_half_w``, ``signoff/taco.toml``). The plan's 1 % fraction raised the top
+       tuning point's frequency and supply current by 0.8 % against the full extraction at ss
+       (run V of doc/taco.md), eight times the tolerance of the view check; the view drops
+       below 0.03 % of each node's conductance, and ``make view-check`` holds it to the full
+       extraction in CI.
    * - V2
      - The limiter-open fault cannot fail the locked amplitude row: without a limiter the
        extracted OTAs clip at 345 and 356 mVpp, inside 150 to 400 mVpp.

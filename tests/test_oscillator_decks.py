@@ -168,7 +168,7 @@ def test_quad_deck_settings(tmp_path):
     # ICTRL_min and then ICTRL_max, each for quad_cycles of the period expected at ss
     for setting, (point, expected) in enumerate(((0, 20e6), (4, 140e6)), 1):
         rows = (tmp_path / f"quad_{setting}.dat").read_text().splitlines()[1:]
-        assert float(rows[-1].split()[0]) == pytest.approx(25 / expected, rel=1e-3)
+        assert float(rows[-1].split()[0]) == pytest.approx(20 / expected, rel=1e-3)
 
 
 def test_quad_deck_kick(tmp_path):

@@ -2,7 +2,7 @@ import pytest
 
 from test_tuning_post import printed, records, run, sine, grid, step, values
 
-CYCLES = 25
+CYCLES = 20
 
 
 def setting(frequency=80e6, mvpp=(200.0, 200.0), lag=94.0, swap=False, flat=False, cycles=CYCLES):

@@ -46,31 +46,38 @@ switches and the VCM divider with its decoupling. The oscillator (`blocks/taco.t
 park switches in one cell, wired through metal2 channels. `signoff/taco.toml` signs off all of
 them on their RC extraction, with the limiter's and the bias's own rows. The tuning and
 start-up benches (`benches/tuning.sp`, `benches/startup.sp`, post scripts `analysis/tuning.py`
-and `analysis/startup.py`) run only outside CI (`make taco-osc`), because one corner costs
-about an hour of CPU on the full RC extraction; their figures and the oscillator's datasheet
-are in `doc/taco.md`. cuarel_taco is simulated on a reduced view of signoff's own RC
-extraction (`make taco-view`, `analysis/view.py`): a resistor is dropped where its
-conductance is below 1% of the total at both its nodes and the nodes stay joined without it,
-and every device and capacitor is kept. The view is made again from the tree on every call,
-so a planted fault's copy simulates its own layout, and `make taco-full` runs the same benches
-on the full extraction.
+and `analysis/startup.py`) run in CI with the rest of `signoff/taco.toml`, on a simulation
+view of cuarel_taco reduced from signoff's own RC extraction of the same build (`make
+taco-view`, `analysis/view.py`): a resistor is dropped where its conductance is below 0.03% of
+the total at both its nodes and the nodes stay joined without it, and every device and
+capacitor is kept. The view is made again from the tree on every call, so a planted fault's
+copy simulates its own layout; `make view-check` holds the view against the full extraction
+at one point of each bench (`analysis/viewcheck.py`), and `make taco-full` runs the benches
+on the full extraction. signoff's RC extraction of cuarel_taco is not the same netlist from
+run to run (85,404 to 85,431 resistors over three runs of one build, numbered differently),
+so the view and the full extraction of a check come from two extractions; their figures
+agree within the check's tolerances (`doc/taco.md`). The quad bench (`benches/quad.sp`,
+`analysis/quad.py`) runs each mismatch sample at both ends of the range, outside CI
+(`analysis/quad.toml`). The oscillator's figures and datasheet are in `doc/taco.md`.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | draws every swept instance and the OTAs, runs the layout rule script, `signoff run signoff/prims.toml` and `signoff run signoff/taco.toml` |
-| `make taco` | the simulation view, then `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, the limiter, the bias and cuarel_taco, the OTA, limiter and bias benches at tt, ss and ff on the extraction, and the pair spacing, open limiter and cut tail wall faults |
+| `make taco` | the simulation view, then `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, the limiter, the bias and cuarel_taco, the OTA, limiter and bias benches at tt, ss and ff on the extraction, the tuning and start-up benches on cuarel_taco's simulation view, and the pair spacing, cut tail wall, open limiter (LVS) and OTA1 half-width faults |
 | `make ota-report` | the OTA benches on the generated schematics, and tables of schematic against extraction from the last `make taco` |
 | `make crossings-taco` | the OTA, limiter and bias benches on the extraction once beyond the corners (outside CI) |
 | `make taco-view` | signoff's RC extraction of every cell of `signoff/taco.toml` (its pex check) and the simulation view of cuarel_taco from it, `build/view/cuarel_taco.spice` |
-| `make taco-osc` | the tuning and start-up benches of cuarel_taco on its simulation view at tt, ss and ff (outside CI) |
-| `make taco-full` | the same benches on the full RC extraction (outside CI, before a release) |
-| `make taco-osc-faults` | the planted faults with the oscillator benches: OTA1's pair at half width and the open limiter (outside CI) |
-| `signoff sim analysis/crossings_oscillator.toml BENCH --samples 0 --corner NAME` | the oscillator's tuning or start-up bench on the full RC extraction at one corner beyond the specification (outside CI, about an hour of CPU) |
-| `make taco-plots` | the plots of `doc/taco.md` from the last `make taco-osc` |
+| `make taco-osc` | the tuning and start-up benches of cuarel_taco on its simulation view at tt, ss and ff, without the rest of the sign-off |
+| `make view-check` | the view against the full RC extraction at the top tuning point and the start-up at ICTRL_min, at ss; reads the view of the last `make taco-view` |
+| `make taco-full` | the tuning and start-up benches on the full RC extraction (outside CI, before a release) |
+| `make taco-osc-faults` | the planted faults that the oscillator rows do not catch today, the open limiter against the amplitude rows (`analysis/oscillator.toml`, outside CI) |
+| `make taco-quad-sample`, `make taco-quad` | the quad bench at tt, ss and ff for two mismatch samples, or for the row's 30 (outside CI) |
+| `signoff sim analysis/crossings_oscillator.toml BENCH --samples 0 --corner NAME` | the oscillator's tuning or start-up bench on the simulation view at one corner beyond the specification (outside CI; `-D taco_view=` for the full extraction) |
+| `make taco-plots` | the plots of `doc/taco.md` from the last `make taco` |
 | `make rules` | runs the layout rule script on the GDS of every swept instance and every block |
-| `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off, the mim_value stand-in and the sizing study, and ends with `N passed, N failed` |
+| `make test` | builds every layout and netlist, runs the tcltest and pytest suites, the layout rule script, the whole sign-off, the view check, the mim_value stand-in and the sizing study, prints each step's wall and CPU time, and ends with `N passed, N failed`; taco's sign-off and the view check run in the background beside the other steps |
 | `make cells` | copies freshly built SPICE views, the cell list and the pair, mirror and MiM testbenches over the committed ones |
 | `make mim-value` | the stand-in for the mim_value row (see `signoff/pending`), on the last sign-off run |
 | `make study` | runs the sizing study's benches at tt, ss and ff and `analysis/sizing.py` on them |

@@ -133,19 +133,66 @@ the rows so that no output track runs past its last block (run P, last step):
 | ss | 19.4 | 130.3 | 299, 313 |
 | ff | 25.6 | 178.9 | 303, 313 |
 
+## Simulation view
+
+cuarel_taco is simulated on a view reduced from signoff's RC extraction of the same build
+(cuarel: architecture, section 6.1). `make taco-view` runs signoff's pex check of
+`signoff/taco.toml` on the tree it stands in, with the view emptied (`-D taco_view=`), and
+`analysis/view.py` drops every resistor whose conductance is below a fixed fraction of the
+total at both its nodes, then takes back, strongest first, each dropped resistor that the
+kept ones need to join its two nodes, so that no net splits. Devices and capacitors stay.
+The first line names the source netlist and the GDS's sha256. It reads the pex check's
+netlist because `signoff extract` writes nothing for a layout that does not match its
+schematic, as a planted fault's copy may not.
+
+The extraction keeps 85,431 resistors. Run V held views at five fractions against the full
+extraction at ss, at the bottom and the top tuning points, each run alone through the tuning
+bench (`--at tuning_first=N --at tuning_last=N`), four to six runs at a time on 8 cores:
+
+| Netlist | Resistors | 6 uA: MHz, mVpp, degrees | CPU s | 60 uA: MHz, mVpp, degrees, mA | CPU s |
+|---|---|---|---|---|---|
+| full extraction | 85,431 | 19.008, 220.85/231.66, 0.457 (1e-9 view) | 343 | 128.27, 299.23/312.82, 0.0958, 0.6517 | 333 |
+| view at 0.03 % | 33,086 | - | - | 128.30, 299.27/312.86, 0.0958, 0.6519 | 205 |
+| view at 0.1 % | 26,907 | 19.012, 220.84/231.65, 0.457 | 190 | 128.36, 299.26/312.86, 0.0946, 0.6521 | 187 |
+| view at 0.3 % | 21,772 | 19.018, 220.88/231.69, 0.457 | 160 | 128.46, 299.44/313.09, 0.0961, 0.6528 | 169 |
+| view at 1 % | 16,046 | 19.060, 220.74/231.55, 0.457 | about 157 | 129.35, 299.01/312.78, 0.0794, 0.6569 | about 157 |
+
+The 1e-9 view drops only the 4,093 resistors that carry less than 1e-9 of both their nodes'
+conductance and stands for the full extraction at 6 uA; a full run of all five points from its own extraction read
+19.008 MHz there too. The 1 % row comes from whole tuning runs at 1 % (784 CPU-s for five
+points at ss, 780 at tt and ff), so its CPU is a fifth of that. At 1 %, the fraction that
+cuarel: architecture, section 6.1 names, the top point's frequency rose by 0.84 % and its
+supply current by 0.80 %: the tails carry more current when the supply and ground meshes lose
+their weak paths, since the bias diode's mesh and the tails' do not lose the same share, and
+the frequency follows the tails' gm. The view check's tolerance is 0.1 %, so the view drops
+below 0.03 % (`FRACTION` in `analysis/view.py`), which kept every figure of the top point
+within 0.03 % and 0.001 degree at 62 % of the full run's CPU. The oscillator's CPU is set by
+its 674 devices more than by its resistors: a view with a fifth of the resistors costs half.
+
+The view is held against the full extraction at one point of each bench kind by `make
+view-check`, a step of the test script: the top tuning point and the start-up at ICTRL_min, at
+ss, each on the view and on a fresh full extraction (`analysis/viewcheck.py`), frequency to
+0.1 %, amplitude to 0.5 %, phase to 0.05 degree, current to 1 % and settling to one cycle at
+20 MHz. signoff's extraction is not one netlist from run to run: three extractions of one build
+(run E) gave 85,404, 85,416 and 85,431 resistors with other node numbers and 1988.07 to
+1988.69 S in all, so the two sides of the check come from two extractions.
+
 ## Benches
 
 `benches/tuning.sp` runs five points log-spaced in ICTRL from 6 to 60 uA in one ngspice run,
-changing the ICTRL source by `alter` between points. Every point starts from an .ic with
-OUTQ at VCM and OUTI above it by half the amplitude that run O found there, the mean of the
-three corners (`benches/taco_range.sp`); a new .ic needs a `reset` of the deck at each point.
-Each point runs 36 cycles of its expected period at ss (20 MHz at the bottom, 140 MHz at the
-top) with a maximum step of a hundredth of it. `analysis/tuning.py` measures
+and changes only the ICTRL source and a kick between points, by `alter`, without a reset,
+which would read the deck and the models again (about 11 s). Every point's transient starts
+from an .ic with OUTI and OUTQ at VCM; a current pulse of 60 ps then lifts OUTI by half the
+amplitude that run O found at that point, the mean of the three corners, on 1.2 pF, between
+C1 at ff and at ss with the bench load (`benches/taco_range.sp`). Each point runs 36 cycles
+of its expected period at ss (20 MHz at the bottom, 140 MHz at the top) with a maximum step
+of a hundredth of it. `analysis/tuning.py` measures
 the last two windows of 10 cycles: the frequency, the amplitude of each output, the phase
 error from 90 degrees by a DFT over whole cycles, and the supply current at the top point
 with ICTRL counted in. A point whose windows differ by more than 2 %, that does not oscillate,
 or that does not rise above the point below counts as dead, prints 0 MHz, 0 mVpp and 180
-degrees, and is counted in dead_points.
+degrees, and is counted in dead_points. The parameters tuning_first and tuning_last choose a
+run of the points, all five unless set, as the view check runs the top point alone.
 
 `benches/startup.sp` starts each of ICTRL_min and ICTRL_max from the operating point with EN
 low, so OUTI sits at VDD and OUTQ at VCM, raises EN at 5 ns and runs for the settling limit of
@@ -153,11 +200,24 @@ low, so OUTI sits at VDD and OUTQ at VCM, raises EN at 5 ns and runs for the set
 two windows of 10 cycles, needs them within 2 % and inside 150 to 400 mVpp, and prints the
 time after the enable edge from which every cycle stays within 10 % of it.
 
+`benches/quad.sp` runs one mismatch sample, which signoff draws and holds for the whole run,
+at ICTRL_min and then ICTRL_max, each from the .ic at VCM with the tuning bench's kick for
+that end, for 20 cycles of the expected period at a step of a hundredth of it, changing ICTRL
+and the kick by `alter`. `analysis/quad.py` measures the last two windows of 5 cycles with the
+tuning bench's measure and prints the phase error of each setting, 180 degrees for a setting
+that does not sustain (case Q1 of the review). It runs outside CI (`analysis/quad.toml`).
+
 Both decks were run on a stand-in of two sines whose frequency follows ICTRL
 (`tests/test_oscillator_decks.py`): the five frequencies agree with the stand-in's to 0.2 %,
 the amplitude is 200 mVpp at every point, swapped outputs read 180 degrees, a dead stand-in
 reads five dead points, and an amplitude that rises with a time constant of 100 ns settles
-at 0.23 us, the hand figure tau ln 10, to within one cycle.
+at 0.23 us, the hand figure tau ln 10, to within one cycle. On a capacitor of the kick's size
+each point's OUTI starts at VCM and rises by that point's kick, not by the sum of the kicks
+before it; one point or one setting run alone is written as the run's only record. The quad
+deck on the stand-in reads the stand-in's 2.86 degrees of lag in both settings to 0.05 degree,
+runs each setting for 20 cycles of its expected period, and kicks each end by its own figure
+(`tests/test_quad_post.py` holds the post script to synthetic records: both senses and orders,
+a dead setting at 180 degrees, a drift just each side of 2 % between the 5-cycle windows).
 
 ## Rows
 
