@@ -69,21 +69,24 @@ taco-osc-faults: taco-view
 taco-full: views
 	signoff sim signoff/taco.toml tuning startup --samples 0 -D taco_view= --out build/oscillator_full
 
-# The view held against the full RC extraction at one point of each bench kind: the top tuning
-# point and the start-up at ICTRL_min, at ss (analysis/viewcheck.py). The four runs go side by
-# side, one for each bench and netlist, since signoff refuses a parameter that a deck does not
-# use. Their exit status is not the verdict, since the top point misses amplitude_limit on both
-# netlists (signoff/pending); a run that fails to write its figures fails the comparison. It
-# reads the view of the last `make taco-view` and does not make it again, as the test script
-# runs it beside signoff's run on that view.
+# The view held against the extraction it was reduced from, at one point of each bench kind:
+# the top tuning point and the start-up at ICTRL_min, at ss (analysis/viewcheck.py). The source
+# is the pex check's netlist that `make taco-view` reduced, since signoff's extraction is not one
+# netlist from run to run and a fresh one may differ from it by more than the tolerance (run V
+# of doc/taco.md). The four runs go side by side, one for each bench and netlist, as signoff
+# refuses a parameter that a deck does not use. Their exit status is not the verdict, since the
+# top point misses amplitude_limit on both (signoff/pending); a run that fails to write its
+# figures fails the comparison. It reads the view of the last `make taco-view` and does not
+# make it again, as the test script runs it beside signoff's run on that view.
 CHECK := build/viewcheck
+SOURCE := build/view/pex/netlists/cuarel_taco.spice
 CHECK_AT_tuning := --at tuning_first=5 --at tuning_last=5
 CHECK_AT_startup := --at startup_first=1 --at startup_last=1
 view-check:
 	rm -rf $(CHECK)
 	for bench in tuning startup; do \
 		for netlist in view full; do \
-			flags="$$( [ $$netlist = full ] && echo '-D taco_view=' )"; \
+			flags="$$( [ $$netlist = full ] && echo '-D taco_view=$(SOURCE)' )"; \
 			case $$bench in tuning) at="$(CHECK_AT_tuning)" ;; *) at="$(CHECK_AT_startup)" ;; esac; \
 			signoff sim signoff/taco.toml $$bench --corner ss --samples 0 $$at -j 1 $$flags \
 				--out $(CHECK)/$$bench.$$netlist > $(CHECK).$$bench.$$netlist.log 2>&1 & \

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Runs every suite and the whole sign-off; ends with one line "N passed, N failed".
-# After the build, the sign-off of cuarel_taco and the view's check against the full extraction
-# run in the background, each in its own folder, beside the other steps; every step prints its
-# wall and CPU time (its own and its children's), and the table at the end lists them.
+# After the build, the sign-off of cuarel_taco runs in the background, in its own folder, beside
+# the other steps, on 12 job slots: signoff shares them among its planted faults, and with 8 the
+# half-width fault's three tuning runs would go two at a time. Every step prints its wall and
+# CPU time (its own and its children's), and the table at the end lists them.
 set -u
 cd "$(dirname "$0")/.."
 passed=0
@@ -47,8 +48,7 @@ background() {
 
 step build make views taco-view
 if [ "$(cut -d' ' -f1 build/steps/build)" = pass ]; then
-    background signoff-taco signoff run signoff/taco.toml
-    background view-check make --no-print-directory view-check PYTHON="${PYTHON:-python3}"
+    background signoff-taco signoff run -j 12 signoff/taco.toml
 fi
 step tcltest make --no-print-directory unit-tcl
 step pytest make --no-print-directory unit-py
@@ -56,8 +56,9 @@ step rules make --no-print-directory rules
 step signoff-prims signoff run signoff/prims.toml
 step mim-value make --no-print-directory mim-value PYTHON="${PYTHON:-python3}"
 step study make --no-print-directory study PYTHON="${PYTHON:-python3}"
+step view-check make --no-print-directory view-check PYTHON="${PYTHON:-python3}"
 wait
-for name in signoff-taco view-check; do
+for name in signoff-taco; do
     [ -f "build/steps/$name.log" ] && cat "build/steps/$name.log"
 done
 
