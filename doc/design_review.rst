@@ -342,9 +342,13 @@ The grades are ours.
      - cuarel: architecture, section 9: table recomputed; ``alter`` of the ICTRL source
        without reset; 5-cycle quad windows; the tail unit as one finger of its width named
        as the lever.
-     - open. Neither the view nor the one-finger tail unit is built, and the minutes of each
-       phase are not yet measured against section 9. The oscillator benches stay outside CI
-       (the ``taco:spec:*`` rows of ``signoff/pending``).
+     - open. The tuning and start-up benches, the half-width fault and the view check run in
+       CI on the view, with ``alter`` between points, a kick for each point's start and 26
+       cycles a tuning point; the minutes of each phase on a clean clone stand against
+       section 9 in doc/taco.md (Bench minutes). The quad bench costs about 4.3 CPU-min a
+       sample at 20 cycles an end (run Q), so its 90 samples alone exceed the 45 minutes on 8
+       cores. The one-finger tail unit, section 9's lever, is not built (item 1 of the issue
+       stays open).
    * - V4
      - The ring rule cannot judge a block: OTA1's eight tail rows share their ptap walls, so
        "one hole holding every device" fails the intact OTA, and "every device in some hole"
@@ -366,5 +370,6 @@ The grades are ours.
      - none
      - None needed: a spec bench run is one sample and keeps its mismatch across
        ``alterparam`` and ``reset`` (the sign-off command's documentation of spec benches).
-     - no change; the quad bench, not built yet, is to change ICTRL by ``alter`` without
-       reset for V3.
+     - no change; the quad bench (``benches/quad.sp``) changes ICTRL by ``alter`` without
+       reset, and its two mismatch samples at each corner read different phase errors at tt
+       (0.887 and 0.324 degree at ICTRL_min, run Q), so the sample is drawn and held.

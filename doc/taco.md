@@ -27,6 +27,11 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | XS2 | the command of run XS on commit 8c490e3 | the start-up bench on the full RC extraction at ss with low R and C and at ff with high R and C, both at 27 C and 1.4 V, sharing the cores with run G |
 | XT | `signoff sim analysis/crossings_oscillator.toml tuning --samples 0 --corner CORNER` on commit 8c490e3 | the tuning bench on the full RC extraction at the four crossings, 36 cycles a point, all four at once beside run G |
 | W | `signoff run signoff/taco.toml --only faults` on commit fcd4243 | the faults of `signoff/taco.toml`: the pair spacing cut, the open limiter's LVS entry and the cut wall between OTA1's tail rows |
+| E | `make taco-view` three times on commit 0f02cc4 | signoff's pex check of the same build, for the extraction's repeatability |
+| V | `signoff sim signoff/taco.toml tuning --corner ss --samples 0 --at tuning_first=N --at tuning_last=N -D taco_view=VIEW` on commits 0f02cc4 and bdd8c47, and `signoff sim analysis/oscillator.toml tuning --corner CORNER --samples 0` on commit 0f02cc4 | views of one extraction at fractions from 1e-9 to 1 % against signoff's full extraction at the bottom and top points at ss; the whole tuning bench (36 cycles a point) on the 1 % view at tt, ss and ff and on the full extraction at ss; views of a second extraction at 0.003 % to 0.03 % and its unreduced netlist at the top point; four to six runs at a time on 8 cores |
+| C3 | `.ci/run` on a clean clone of commit bdd8c47 | the first CI with the oscillator benches on the view (36 cycles a tuning point, 8 job slots); the view check failed on a parameter that one deck does not use and the half-width fault on its copy's schematic, both mended since |
+| Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
+| G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit COMMIT_G2 | every planted fault on its own view, and signoff's clean run of the tuning and start-up benches on the view at tt, ss and ff |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
 
