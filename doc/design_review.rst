@@ -329,10 +329,12 @@ The grades are ours.
        the block's own row amplitude_limit, set from OTA2's headroom at ss and -40 C.
      - row amplitude_limit (288 mVpp, derived beside it in ``signoff/taco.toml`` and in
        doc/taco.md) and the entry ``limiter_open_amplitude_limit`` of
-       ``analysis/oscillator.toml``. The lvs entry is caught in CI. The locked-row entry is
-       not caught (219.9 to 322.2 mVpp, run G), and the intact oscillator already fails
-       amplitude_limit at the fourth and fifth points of every corner (up to 312.9 mVpp, run
-       T3), so the new entry cannot be caught either; all three are on
+       ``analysis/oscillator.toml``, beside ``limiter_open_amplitude``; both run on the view
+       of their own patched copy (``make taco-osc-faults``, outside CI, run G2 of
+       doc/taco.md). The lvs entry is caught in CI. The locked-row entry is not caught
+       (219.9 to 322.3 mVpp, run G2), and the intact oscillator already fails
+       amplitude_limit at the fourth and fifth points of every corner in CI (up to 312.8
+       mVpp, run C3), so the new entry cannot be caught either; all three are on
        ``signoff/pending`` (``taco:spec:amplitude_limit``,
        ``miss:fault:limiter_open_amplitude`` and ``miss:fault:limiter_open_amplitude_limit``).
    * - V3

@@ -31,7 +31,8 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | V | `signoff sim signoff/taco.toml tuning --corner ss --samples 0 --at tuning_first=N --at tuning_last=N -D taco_view=VIEW` on commits 0f02cc4 and bdd8c47, and `signoff sim analysis/oscillator.toml tuning --corner CORNER --samples 0` on commit 0f02cc4 | views of one extraction at fractions from 1e-9 to 1 % against signoff's full extraction at the bottom and top points at ss; the whole tuning bench (36 cycles a point) on the 1 % view at tt, ss and ff and on the full extraction at ss; views of a second extraction at 0.003 % to 0.03 % and its unreduced netlist at the top point; four to six runs at a time on 8 cores |
 | C3 | `.ci/run` on a clean clone of commit bdd8c47 | the first CI with the oscillator benches on the view (36 cycles a tuning point, 8 job slots); the view check failed on a parameter that one deck does not use and the half-width fault on its copy's schematic, both mended since |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
-| G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit COMMIT_G2 | every planted fault on its own view, and signoff's clean run of the tuning and start-up benches on the view at tt, ss and ff |
+| G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
+| L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
 | P | the tuning deck restricted to the points named, on the full RC extraction written by `signoff extract signoff/taco.toml cuarel_taco` | the layout steps of the section "Series resistance of C1 and C2" and the faults, at the corners named |
 | D | the tuning deck at ss on the extracted OTA cells and MiM array of run C with the schematic limiter of doc/limiter.md, the bias as kit devices and extra elements as named | the experiments behind the layout steps |
 
@@ -298,14 +299,38 @@ by as much; run F checks the faults of run P through signoff.
 
 | Fault | Entry | Run | Result |
 |---|---|---|---|
-| OTA1's pair at half width | spec:tuning_high, `analysis/oscillator.toml` | G at tt, ss and ff (F at tt and ss) | caught at all three: the top point stops oscillating, so f_high reads 0 MHz and the row fails; at ss the fourth point dies too |
-| limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C, C2 | caught by LVS |
-| limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | G at tt, ss and ff (F at tt and ss) | not caught: 219.9 to 322.2 mVpp over every point of the three corners, inside 150 to 400 mVpp |
-| limiter input open in the top cell | spec:amplitude_limit, `analysis/oscillator.toml` | not run | cannot be caught while the intact oscillator already fails the row at the fourth and fifth points of every corner (run T3); listed as `miss:fault:limiter_open_amplitude_limit` |
+| OTA1's pair at half width | spec:tuning_high, `signoff/taco.toml` (in CI, on the view of its copy) | G2 at tt, ss and ff; G and F on the full extraction | caught at all three: the top point stops oscillating, so f_high reads 0 MHz and the row fails; two points die at tt and ff and four at ss |
+| limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C, C2, G2 | caught by LVS |
+| limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | G2 on its view at tt, ss and ff; G on the full extraction | not caught: 219.9 to 322.3 mVpp over every point of the three corners, inside 150 to 400 mVpp |
+| limiter input open in the top cell | spec:amplitude_limit, `analysis/oscillator.toml` | G2 on its view at tt, ss and ff | not caught: the faulted oscillator reads up to 310.2, 297.2 and 322.3 mVpp at tt, ss and ff, above 288 mVpp, but the intact one already fails the row at the fourth and fifth points of every corner (runs C3 and T3); listed as `miss:fault:limiter_open_amplitude_limit` |
 | wall cut between OTA1's tail rows TAIL4 and TAIL5 | the rule script on `build/blocks/cuarel_ota1.gds`, `signoff/taco.toml` | W | caught: "ring TAIL4 not closed: its hole also holds TAIL5/d1 of ring TAIL5" |
 
+signoff simulates a view only where it matches the cell's schematic: for the half-width OTA1
+and the open limiter it answered that `build/view/cuarel_taco.spice` "is not an extraction of
+this cell", naming the halved pair (run C3) and the limiter's input on a net of its own (a
+first try of run G2). Each
+fault is therefore planted in the generators, so that the copy's schematic carries it too: the
+half-width patch changes OTA1's entry in `blocks/otas.tcl`, which draws the layout and writes
+the schematic, and the open-limiter patch leaves the limiter's input unconnected both in the
+layout and in `cuarel::taco::spice`. The spec entries build with `make views cells taco-view`,
+which copies the patched schematics over the committed ones in the copy, so the view, the
+layout and the schematic agree there and only the oscillator's rows can tell. The LVS entry
+builds with `make views taco-view` and holds the layout to the committed schematic, which
+joins the limiter's input to OUTI. A half-width pair that LVS would have caught is thus
+planted as a sizing error that LVS passes, which the oscillator's rows alone must catch.
+
+In run G2 the half-width OTA1 read, on its own view, 213.5/233.2, 196.9/217.3 and 183.9/206.0
+mVpp at the first three points at tt (22.1 to 64.4 MHz), with the fourth and fifth dead; at ss
+only the first point lived (202.9/221.4 mVpp at 19.2 MHz); at ff the first three (229.5/250.2
+to 201.8/226.5 mVpp). The open limiter read 221.4/226.0 to 304.6/310.2 mVpp at tt, 219.9/224.3
+to 291.2/297.2 at ss and 225.4/230.3 to 316.1/322.3 at ff, with f_high at 154.5, 132.2 and
+175.2 MHz against 153.2, 128.3 and 177.3 MHz for the intact view (run C3), the figures of run G
+on the full extraction. The half-width fault runs in CI; the two amplitude entries of the open
+limiter stay outside it (`make taco-osc-faults`), since neither can be caught today and each
+costs three tuning runs.
+
 Run G ran `make taco-osc-faults` on the final layout with patience 9 in
-`analysis/oscillator.toml`. Each fault re-runs the tuning bench on its patched copy, two
+`analysis/oscillator.toml`, when the oscillator benches still ran on the full RC extraction. Each fault re-runs the tuning bench on its patched copy, two
 corners at a time, and signoff then runs both benches on the unpatched copy (clean-spec).
 The faults' own reports read tuning_high at 0 MHz at all three corners for OTA1 at half width,
 which is caught, and the amplitude row met at 219.9 to 322.2 mVpp for the open limiter, which
