@@ -30,6 +30,8 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | E | `make taco-view` three times on commit 0f02cc4 | signoff's pex check of the same build, for the extraction's repeatability |
 | V | `signoff sim signoff/taco.toml tuning --corner ss --samples 0 --at tuning_first=N --at tuning_last=N -D taco_view=VIEW` on commits 0f02cc4 and bdd8c47, and `signoff sim analysis/oscillator.toml tuning --corner CORNER --samples 0` on commit 0f02cc4 | views of one extraction at fractions from 1e-9 to 1 % against signoff's full extraction at the bottom and top points at ss; the whole tuning bench (36 cycles a point) on the 1 % view at tt, ss and ff and on the full extraction at ss; views of a second extraction at 0.003 % to 0.03 % and its unreduced netlist at the top point; four to six runs at a time on 8 cores |
 | C3 | `.ci/run` on a clean clone of commit bdd8c47 | the first CI with the oscillator benches on the view (36 cycles a tuning point, 8 job slots); the view check failed on a parameter that one deck does not use and the half-width fault on its copy's schematic, both mended since |
+| C4 | `.ci/run` on a clean clone of commit dcc4c07 | the oscillator benches on the view at 26 cycles a tuning point, signoff on 12 job slots and the view check beside it; the OTA bench at ff was killed for memory when the view check's four runs started beside it, and the rest passed; 2506 s |
+| C5 | `.ci/run` on a clean clone of commit f0c9100 | as run C4, with the view check held back until taco's OTA and headroom runs have ended |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
 | L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
