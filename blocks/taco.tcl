@@ -157,6 +157,24 @@ proc cuarel::taco::channel_height {index} {
     return $height
 }
 
+# Least left edge from x on for a block whose columns span falling (x1 x2 ..., from its left
+# edge), with every column at least space from each rising column.
+proc cuarel::taco::clear_of {rising falling x space} {
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach {f1 f2} $falling {
+            foreach {r1 r2} $rising {
+                if {$x + $f1 < $r2 + $space && $x + $f2 > $r1 - $space} {
+                    set x [expr {$r2 + $space - $f1}]
+                    set moved 1
+                }
+            }
+        }
+    }
+    return $x
+}
+
 # Metal3 column from y_from to the net's track, with a via2 there; records the tap.
 proc cuarel::taco::drop {channelvar tapsvar net x1 x2 y_from} {
     upvar $channelvar channel $tapsvar taps
@@ -253,8 +271,22 @@ proc cuarel::taco::draw {params {folder .}} {
         OUTI [expr {$park_right + $gap / 2}] OUTQ [expr {$park_right + $gap / 2 + $column_pitch}] \
         VCM [expr {$park_right + $gap / 2 + 2 * $column_pitch}]]
     set x [expr {$park_right + $gap / 2 + 2 * $column_pitch + $gap}]
+    # The OTAs' VDD columns rise through channel 2, where the support row's columns come
+    # down to their tracks; each support block moves right until its columns keep clear of
+    # them.
+    set rising {}
+    foreach {cell dx dy} $placed {
+        lassign [dict get $info $cell VDD.chunk] cx1 cy1 cx2 cy2
+        lappend rising [expr {$cx1 + $dx}] [expr {$cx2 + $dx}]
+    }
     foreach {cell map} $row_support {
         lassign [dict get $info $cell bbox] x1 y1 x2 y2
+        set falling {}
+        foreach port [dict keys $map] {
+            lassign [dict get $info $cell $port.chunk] cx1 cy1 cx2 cy2
+            lappend falling [expr {$cx1 - $x1}] [expr {$cx2 - $x1}]
+        }
+        set x [clear_of $rising $falling $x [cuarel::rules::get met3.2]]
         set dx [expr {$x - $x1}]
         set dy [expr {$base2 - $y1}]
         cuarel::geom::place $cell [string toupper [string map {cuarel_ {}} $cell]] $dx $dy

@@ -18,6 +18,13 @@ so every drain strip has a gate of its own segment on both sides. A unit of ``nf
 half mirrors the left, so every segment's centroid is the centre and a gradient that is
 linear along the row cancels.
 
+A row of one segment, such as an OTA's tail row (no diode, no bits, a base), has no centroid
+to match against another segment, and may take units of one or two fingers: its fingers
+then pair up into elements two to a drain strip, so the row needs an even finger count. A
+unit of one or two fingers in a row of several segments is refused, since its fingers could
+not split evenly about the centre. Where the row of one element carries its gate up to
+metal1 (a row without a diode), that metal1 grows along the gate line to the least area.
+
 Within a half, the elements start spread evenly from the centre to the end. Single swaps
 then bring each segment's mean squared distance from the centre as close to the diode's as
 the slots allow, which lessens the effect of a gradient that is curved about the centre. For
@@ -50,11 +57,11 @@ B      met1    body, the ring's strap
 =====  ======  ==============================================
 
 Parameters are ``device`` (nfet_01v8_lvt, nfet_01v8, pfet_01v8), ``w`` and ``l`` per finger
-in um on the 5 nm grid, ``nf`` per unit (a multiple of 4), ``bits``, ``base`` (units of the
-base segment, 0 for none) and ``nd``. The row holds at most 80 active fingers, so 4 bits at
-``nf`` 4 leave room for a base of up to 4 units. A wider word would need a second row, which
-the generator does not draw. Cell names encode the parameters, as in
-``mirror_p_w2p00_l1p00_nf4_b4_base1_d2``.
+in um on the 5 nm grid, ``nf`` per unit (a multiple of 4, or 1 or 2 in a row of one
+segment), ``bits``, ``base`` (units of the base segment, 0 for none) and ``nd``. The row
+holds at most 80 active fingers, so 4 bits at ``nf`` 4 leave room for a base of up to 4
+units. A wider word would need a second row, which the generator does not draw. Cell names
+encode the parameters, as in ``mirror_p_w2p00_l1p00_nf4_b4_base1_d2``.
 
 Ratio
 -----

@@ -7,7 +7,8 @@
 # strip is flanked by two gates of its own segment and every element boundary is a source
 # strip. A unit of nf fingers is nf/2 elements, half of them on each side of the centre,
 # and the right half of the row mirrors the left, so every segment's centroid is the
-# row's centre. All active gates share one poly line below the row; the diode's drain
+# row's centre. A row of one segment, such as a tail row, has no centroid to match and
+# may take units of one or two fingers, so long as its fingers pair up into elements. All active gates share one poly line below the row; the diode's drain
 # strips run down onto it in local interconnect. Drains leave upwards to one metal2 track
 # per segment.
 
@@ -43,8 +44,8 @@ proc cuarel::mirror::check {params} {
         }
     }
     set nf [dict get $p nf]
-    if {$nf < 4 || $nf % 4 != 0} {
-        error "mirror: nf per unit must be a positive multiple of 4 (got $nf)"
+    if {$nf < 1 || ($nf > 2 && $nf % 4 != 0)} {
+        error "mirror: nf per unit must be 1, 2 or a positive multiple of 4 (got $nf)"
     }
     set diode [dict get $p diode]
     if {$diode > 1} {
@@ -66,6 +67,14 @@ proc cuarel::mirror::check {params} {
     set fingers [expr {((1 << $bits) - 1 + $diode + $base) * $nf}]
     if {$fingers > $fingers_max} {
         error "mirror: $bits bits with base $base and nf $nf need $fingers fingers, more than the $fingers_max of one row"
+    }
+    if {$nf < 4} {
+        if {[llength [segments $p]] > 1} {
+            error "mirror: a unit of $nf fingers needs a row of one segment, since the fingers of each segment must split evenly about the centre"
+        }
+        if {$fingers % 2} {
+            error "mirror: a row of one segment needs an even finger count, two fingers to each drain strip (got $fingers)"
+        }
     }
 
     set name [format "mirror_%s_w%s_l%s_nf%d_b%d" [dict get $spec short] \
@@ -120,6 +129,10 @@ proc cuarel::mirror::gate {p} {
 # mean squared distance from the centre as near to the diode's as the slots allow (to the
 # first segment's in a row without a diode).
 proc cuarel::mirror::elements {p} {
+    if {[llength [segments $p]] == 1} {
+        lassign [lindex [segments $p] 0] net weight
+        return [lrepeat [expr {$weight * [dict get $p nf] / 2}] $net]
+    }
     set quarter [expr {[dict get $p nf] / 4}]
     set slots {}
     set order 0
@@ -299,6 +312,15 @@ proc cuarel::mirror::draw {params {folder .}} {
         }
         set gate_m1 [list [expr {$pitch - $hc - [cuarel::rules::get met1.5]}] [expr {$gate_low - $m1enc}] \
             [expr {(2 * $count - 1) * $pitch + $hc + [cuarel::rules::get met1.5]}] [expr {$gate_high + $m1enc}]]
+        # A row of one element has one gate contact; its metal1 grows along the line to
+        # the least area, within the active fingers.
+        lassign $gate_m1 gx1 gy1 gx2 gy2
+        set height [expr {$gy2 - $gy1}]
+        set short [expr {([cuarel::rules::get met1.6] + $height - 1) / $height - ($gx2 - $gx1)}]
+        if {$short > 0} {
+            set grow [expr {($short + 1) / 2}]
+            set gate_m1 [list [expr {$gx1 - $grow}] $gy1 [expr {$gx2 + $grow}] $gy2]
+        }
         rect m1 {*}$gate_m1
     }
 

@@ -108,7 +108,7 @@ test bias-bad-decap-rows {a capacitor that is not a whole number of rows} -body 
 # PRIMITIVES
 test bias-bad-switch-nf {the switches fail the mirror's own check} -body {
     bias_refused bias-bad-switch-nf {switch_nf 6}
-} -result {bias: series: nf per unit must be a positive multiple of 4 (got 6)}
+} -result {bias: series: nf per unit must be 1, 2 or a positive multiple of 4 (got 6)}
 
 test bias-bad-lower-w {the divider's lower diode below the kit minimum} -body {
     bias_refused bias-bad-lower-w {lower_w 0.41}

@@ -140,6 +140,11 @@ set mirror_nodiodes {
     {bits 3 base 2 nf 4 diode 0 nd 2}
     {device pfet_01v8 bits 2 base 1 nf 4 diode 0}
     {bits 4 base 5 nf 4 diode 0}
+    {device nfet_01v8_lvt w 1.68 l 0.5 nf 1 bits 0 base 8 diode 0 nd 1}
+    {device nfet_01v8_lvt w 1.68 l 0.5 nf 1 bits 0 base 2 diode 0 nd 2}
+    {device nfet_01v8_lvt w 0.84 l 0.5 nf 2 bits 0 base 1 diode 0 nd 1}
+    {device nfet_01v8_lvt w 0.84 l 0.5 nf 2 bits 1 diode 0 nd 1}
+    {device nfet_01v8_lvt w 0.84 l 0.5 nf 2 bits 0 base 5 diode 0 nd 1}
 }
 
 # ROW LIMIT
@@ -179,15 +184,31 @@ test mirror-bad-device {unknown device} -body {
 
 test mirror-bad-fingers-six {six fingers cannot split evenly about the centre} -body {
     mirror_refused mirror-bad-fingers-six {nf 6}
-} -result {mirror: nf per unit must be a positive multiple of 4 (got 6)}
+} -result {mirror: nf per unit must be 1, 2 or a positive multiple of 4 (got 6)}
 
-test mirror-bad-fingers-two {two fingers cannot split evenly about the centre} -body {
+test mirror-bad-fingers-three {three fingers, between the small units and the multiples of 4} -body {
+    mirror_refused mirror-bad-fingers-three {bits 0 base 4 nf 3 diode 0}
+} -result {mirror: nf per unit must be 1, 2 or a positive multiple of 4 (got 3)}
+
+test mirror-bad-fingers-two {two fingers a unit cannot split a row of several segments about the centre} -body {
     mirror_refused mirror-bad-fingers-two {nf 2}
-} -result {mirror: nf per unit must be a positive multiple of 4 (got 2)}
+} -result {mirror: a unit of 2 fingers needs a row of one segment, since the fingers of each segment must split evenly about the centre}
+
+test mirror-bad-fingers-one-segments {one finger a unit, a bit beside the base} -body {
+    mirror_refused mirror-bad-fingers-one-segments {bits 1 base 8 nf 1 diode 0}
+} -result {mirror: a unit of 1 fingers needs a row of one segment, since the fingers of each segment must split evenly about the centre}
+
+test mirror-bad-fingers-odd {one finger a unit, an odd count of units} -body {
+    mirror_refused mirror-bad-fingers-odd {bits 0 base 7 nf 1 diode 0}
+} -result {mirror: a row of one segment needs an even finger count, two fingers to each drain strip (got 7)}
+
+test mirror-bad-fingers-lone {a single finger has no drain strip to share} -body {
+    mirror_refused mirror-bad-fingers-lone {bits 1 nf 1 diode 0}
+} -result {mirror: a row of one segment needs an even finger count, two fingers to each drain strip (got 1)}
 
 test mirror-bad-fingers-zero {no fingers} -body {
     mirror_refused mirror-bad-fingers-zero {nf 0}
-} -result {mirror: nf per unit must be a positive multiple of 4 (got 0)}
+} -result {mirror: nf per unit must be 1, 2 or a positive multiple of 4 (got 0)}
 
 test mirror-bad-bits-zero {no bits} -body {
     mirror_refused mirror-bad-bits-zero {bits 0}
@@ -449,6 +470,27 @@ test mirror-nodiode-fingers {dummies at both row ends, every active finger on G}
     lappend expected {*}[lrepeat 8 {active DBASE G S}] {*}[lrepeat 2 {dummy S S S}]
     expr {[cuarel::mirror::fingers $p] eq $expected}
 } -result 1
+
+test mirror-nodiode-name-one {a tail row of units of one finger} -body {
+    mirror_name {device nfet_01v8_lvt w 1.68 l 0.5 nf 1 bits 0 base 8 diode 0 nd 1}
+} -result mirror_nlvt_w1p68_l0p50_nf1_b0_base8_nodiode_d1
+
+test mirror-nodiode-fingers-one {units of one finger: two units to each drain strip} -body {
+    set p [cuarel::mirror::check {w 1.68 nf 1 bits 0 base 4 diode 0 nd 1}]
+    list [cuarel::mirror::elements $p] [cuarel::mirror::fingers $p]
+} -result {{DBASE DBASE} {{dummy S S S} {active DBASE G S} {active DBASE G S} {active DBASE G S} {active DBASE G S} {dummy S S S}}}
+
+test mirror-nodiode-fingers-two {a unit of two fingers is one element} -body {
+    cuarel::mirror::elements [cuarel::mirror::check {w 0.84 nf 2 bits 0 base 3 diode 0}]
+} -result {DBASE DBASE DBASE}
+
+test mirror-nodiode-draw-one {a row of units of one finger is drawn with its ports} -constraints magic -body {
+    set folder [mirror_folder mirror-nodiode-draw-one]
+    set name [cuarel::mirror::draw {device nfet_01v8_lvt w 1.68 l 0.5 nf 1 bits 0 base 8 diode 0 nd 1} $folder]
+    list $name [mirror_ports_of [file join $folder $name.mag]]
+} -cleanup {
+    file delete -force [file join $root build test mirror-nodiode-draw-one]
+} -result {mirror_nlvt_w1p68_l0p50_nf1_b0_base8_nodiode_d1 {DBASE G S B}}
 
 test mirror-nodiode-draw-ports {the saved cell has its ports in order} -constraints magic -body {
     set folder [mirror_folder mirror-nodiode-draw-ports]

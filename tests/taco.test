@@ -83,6 +83,33 @@ proc taco_folder {label} {
     return $folder
 }
 
+# COLUMNS THROUGH CHANNEL 2: clear_of moves a support block right of the OTAs' rising VDD
+# columns; space 60, the metal3 spacing
+test taco-clear-apart {columns already clear stay where they are} -body {
+    cuarel::taco::clear_of {100 180} {0 80 300 380} 240 60
+} -result 240
+
+test taco-clear-touching {a column abutting a rising one moves by the spacing past it} -body {
+    cuarel::taco::clear_of {1000 1080} {0 80} 920 60
+} -result 1140
+
+test taco-clear-just-inside {a column one unit inside the spacing moves} -body {
+    cuarel::taco::clear_of {1000 1080} {0 80} 861 60
+} -result 1140
+
+test taco-clear-at-spacing {a column exactly at the spacing stays} -body {
+    cuarel::taco::clear_of {1000 1080} {0 80} 860 60
+} -result 860
+
+test taco-clear-chain {a move onto a second rising column moves past it too, in either order} -body {
+    list [cuarel::taco::clear_of {1000 1080 1200 1280} {0 80} 1000 60] \
+        [cuarel::taco::clear_of {1200 1280 1000 1080} {0 80} 1000 60]
+} -result {1340 1340}
+
+test taco-clear-second-column {the block's second column decides} -body {
+    cuarel::taco::clear_of {1000 1080} {0 80 500 580} 500 60
+} -result 640
+
 test taco-draw-ports {the saved top has its ports in order} -constraints magic -body {
     set folder [taco_folder taco-draw-ports]
     set name [cuarel::taco::draw {} $folder]
