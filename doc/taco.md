@@ -179,11 +179,20 @@ its 674 devices more than by its resistors: a view with a fifth of the resistors
 
 The view is held against the full extraction at one point of each bench kind by `make
 view-check`, a step of the test script: the top tuning point and the start-up at ICTRL_min, at
-ss, each on the view and on a fresh full extraction (`analysis/viewcheck.py`), frequency to
-0.1 %, amplitude to 0.5 %, phase to 0.05 degree, current to 1 % and settling to one cycle at
-20 MHz. signoff's extraction is not one netlist from run to run: three extractions of one build
-(run E) gave 85,404, 85,416 and 85,431 resistors with other node numbers and 1988.07 to
-1988.69 S in all, so the two sides of the check come from two extractions.
+ss, each on the view and on the full netlist that the view was reduced from (`-D
+taco_view=build/view/pex/netlists/cuarel_taco.spice`), compared by `analysis/viewcheck.py`:
+frequency to 0.1 %, amplitude to 0.5 %, phase to 0.05 degree, current to 1 %, the same count
+of dead points and settling to 0.05 us, one cycle at 20 MHz. signoff's extraction is not one
+netlist from run to run: three extractions of one build (run E) gave 85,404, 85,416 and 85,431
+resistors with other node numbers and 1988.07 to 1988.69 S in all, and at the top point at ss
+the unreduced netlist of a second extraction read 128.39 MHz (252 CPU-s) and its views at 0.01
+% and 0.003 % 128.41 and 128.40 MHz, against 128.27 MHz for the extraction of the table (run
+V). Two extractions thus differ by 0.1 %, the check's whole tolerance, so the check holds the
+view against its own source, which isolates the reduction; the spread between extractions is
+left to the rows, which signoff judges on its own extraction where it simulates one. In run
+C4 the check read 128.30 against 128.272 MHz, 299.32/312.93 against 299.22/312.81 mVpp,
+0.0942 against 0.0952 degree and 0.6518 against 0.6517 mA at the top point, and 220.875/231.69
+against 220.869/231.682 mVpp with a settling of 0.210471 us on both sides at ICTRL_min.
 
 ## Benches
 
@@ -192,9 +201,12 @@ and changes only the ICTRL source and a kick between points, by `alter`, without
 which would read the deck and the models again (about 11 s). Every point's transient starts
 from an .ic with OUTI and OUTQ at VCM; a current pulse of 60 ps then lifts OUTI by half the
 amplitude that run O found at that point, the mean of the three corners, on 1.2 pF, between
-C1 at ff and at ss with the bench load (`benches/taco_range.sp`). Each point runs 36 cycles
+C1 at ff and at ss with the bench load (`benches/taco_range.sp`). Each point runs 26 cycles
 of its expected period at ss (20 MHz at the bottom, 140 MHz at the top) with a maximum step
-of a hundredth of it. `analysis/tuning.py` measures
+of a hundredth of it. Runs T3 and C3 ran 36; on the view the last two windows after 26 cycles
+came within 0.10 % in frequency, 0.09 % in amplitude and 0.012 degree of the 36-cycle figures
+at each end of the range (run V). The ss point at 33.7 uA, which run T2 read as dead at 26
+cycles (see "Rows"), is the slowest to settle; run C5 gives its figures at 26 cycles. `analysis/tuning.py` measures
 the last two windows of 10 cycles: the frequency, the amplitude of each output, the phase
 error from 90 degrees by a DFT over whole cycles, and the supply current at the top point
 with ICTRL counted in. A point whose windows differ by more than 2 %, that does not oscillate,
@@ -245,6 +257,28 @@ within 1 ns and 0.1 mVpp.
 | settling at 60 uA (us) | at most 1 | 0.028 | 0.036 | 0.024 |
 
 Every locked row is met at every corner.
+
+In CI the rows are judged on the simulation view, 26 cycles a tuning point. Run C5 read, from
+signoff's own runs (the post logs of `build/signoff/taco/spec`):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tuning_low, f at 6 uA (MHz) | at most 40 | 21.73 | 19.02 | 24.89 |
+| tuning_high, f at 60 uA (MHz) | at least 120 | 153.20 | 128.30 | 177.32 |
+| tuning_covered, dead points | 0 | 0 | 0 | 0 |
+| amplitude, each output at each point (mVpp) | 150 to 400 | 230.6 to 312.2 | 220.6 to 312.9 | 240.8 to 312.5 |
+| quadrature_error_range (degrees) | at most 4 | 0.163 to 0.735 | 0.094 to 0.465 | 0.238 to 0.795 |
+| supply_current_top (mA) | at most 1.5 | 0.698 | 0.652 | 0.723 |
+| settling at 6 uA (us) | at most 1 | 0.183 | 0.210 | 0.161 |
+| settling at 60 uA (us) | at most 1 | 0.028 | 0.036 | 0.024 |
+
+The five points (MHz) are 21.73, 36.97, 60.52, 96.93 and 153.20 at tt; 19.02, 32.24, 53.15,
+82.84 and 128.30 at ss; 24.89, 41.83, 69.01, 111.72 and 177.32 at ff, each within 0.2 % of
+run T3's on the full extraction. The ss point at 33.7 uA, which run T2 read as dead after 26
+cycles from its older start, settles at 276.2/289.0 mVpp within the 26 cycles (run T3 after
+36 cycles on the full extraction: 276.3/289.1). amplitude_limit reads 291.0, 289.0 and 289.3
+mVpp at the fourth point and 312.2, 312.9 and 312.5 at the fifth (tt, ss, ff, the greater
+output), as in run T3.
 
 The block's own row amplitude_limit (signoff/taco.toml) holds every point at or below 288 mVpp,
 the amplitude where OTA2's pair leaves saturation at ss, -40 C and ICTRL_max. Between the two
