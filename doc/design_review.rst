@@ -349,8 +349,12 @@ The grades are ours.
        cycles a tuning point; the minutes of each phase on a clean clone stand against
        section 9 in doc/taco.md (Bench minutes). The quad bench costs about 4.3 CPU-min a
        sample at 20 cycles an end (run Q), so its 90 samples alone exceed the 45 minutes on 8
-       cores. The one-finger tail unit, section 9's lever, is not built (item 1 of the issue
-       stays open).
+       cores. The mirror generator draws tail rows from units of one or two fingers; a tail
+       unit of two fingers of 0.84 um (run N of doc/taco.md, section "Tail unit of two
+       fingers") cut the top tuning point to 0.63 of its CPU and signoff's whole run to 0.60,
+       but ota_headroom_high fell to -1.14 mV at ss, so today's tail of four 0.42 um fingers
+       stays; a unit of one finger would leave OTA4 a lone finger, which the generator does
+       not draw.
    * - V4
      - The ring rule cannot judge a block: OTA1's eight tail rows share their ptap walls, so
        "one hole holding every device" fails the intact OTA, and "every device in some hole"

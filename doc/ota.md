@@ -67,6 +67,12 @@ corner, and the bias block must build its diode from the tail unit for the same 
 sizing study's schematics use one instance for the tail and for the diode, so they share the
 error and its corners hold.
 
+A tail unit of two fingers of 0.84 um, with the stand-in and the bias diode built from the
+same unit, tracks the corners more tightly: the three OTAs at ICTRL_max draw 376.8, 367.5 and
+385.3 uA at tt, ss and ff, against 372.2, 347.8 and 384.1 uA with today's unit of four 0.42
+um fingers (runs N and C5 of doc/taco.md, section "Tail unit of two fingers"). The 5.7 % more
+current at ss takes ota_headroom_high from 9.5 to -1.1 mV, so the cells keep today's unit.
+
 ## Load against the extraction
 
 The study's mirror (76 um a side at L = 0.2 um) gave, once laid out and extracted, a

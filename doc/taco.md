@@ -31,7 +31,10 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | V | `signoff sim signoff/taco.toml tuning --corner ss --samples 0 --at tuning_first=N --at tuning_last=N -D taco_view=VIEW` on commits 0f02cc4 and bdd8c47, and `signoff sim analysis/oscillator.toml tuning --corner CORNER --samples 0` on commit 0f02cc4 | views of one extraction at fractions from 1e-9 to 1 % against signoff's full extraction at the bottom and top points at ss; the whole tuning bench (36 cycles a point) on the 1 % view at tt, ss and ff and on the full extraction at ss; views of a second extraction at 0.003 % to 0.03 % and its unreduced netlist at the top point; four to six runs at a time on 8 cores |
 | C3 | `.ci/run` on a clean clone of commit bdd8c47 | the first CI with the oscillator benches on the view (36 cycles a tuning point, 8 job slots); the view check failed on a parameter that one deck does not use and the half-width fault on its copy's schematic, both mended since |
 | C4 | `.ci/run` on a clean clone of commit dcc4c07 | the oscillator benches on the view at 26 cycles a tuning point, signoff on 12 job slots and the view check beside it; the OTA bench at ff was killed for memory when the view check's four runs started beside it, and the rest passed; 2506 s |
-| C5 | `.ci/run` on a clean clone of commit f0c9100 | as run C4, with the view check held back until taco's OTA and headroom runs have ended |
+| C5 | `.ci/run` on a clean clone of commit e28712d | as run C4, with the view check held back until taco's OTA and headroom runs have ended; 2398 s |
+| N | `signoff run -j 12 signoff/taco.toml` in a copy of commit 417d105 whose `blocks/ota.tcl`, `blocks/bias.tcl` and `blocks/limiter.tcl` draw the NB-fed rows from units of two fingers of 0.84 / 0.5 um, with its schematics rebuilt (`make views cells taco-view`) and the bias stand-in of `benches/taco_range.sp` at 128 fingers of 0.84 um | the tail unit of two fingers; alone on 8 cores, 1400 s |
+| B | `signoff sim signoff/taco.toml tuning --corner ss --samples 0 --at tuning_first=5 --at tuning_last=5`, timed by `/usr/bin/time`, in the tree of run N and in commit 417d105 | the top tuning point at ss on each view, one after the other: the first beside the last two minutes of run C5's half-width fault, the second alone |
+| C6 | `.ci/run` on a clean clone of commit d7d940b | as run C5, with each ngspice process's CPU sampled from /proc every 5 s beside it; 2434 s |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
 | L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
@@ -464,20 +467,132 @@ too weak to settle within the tuning bench's 36 cycles. This is the same fault a
 the oscillator has run on the full extraction, each break listed; the cold ss corner is the
 one left to mend, by the damping of the extracted OTAs.
 
+## Tail unit of two fingers
+
+cuarel: architecture, section 9 names the tail's finger count as the lever on the
+oscillator's CPU: 544 of the 674 devices of the extracted OTAs are tail fingers of 0.42 um.
+The mirror generator now draws a row of one segment, as a tail row is, from units of one or
+two fingers (doc/mirror.rst). Run N drew every NB-fed row of cuarel_taco from a unit of two
+fingers of 0.84 / 0.5 um in place of four of 0.42 / 0.5 um, the same W, L and ratio: OTA1's
+and OTA2's tails (64 units in 8 rows), OTA4's (one unit), the bias block's ICTRL diode (16
+units) and the limiter's tail and reference rows (32 and 24 units), with the OTA benches'
+bias stand-in as 128 fingers of 0.84 um. A unit of one finger of 1.68 um, section 9's
+figure, would leave OTA4 a single finger, which the generator cannot draw: a row's fingers
+pair up two to each drain strip. The layout of run N is clean in DRC, LVS and RC extraction.
+Its first build shorted NB to VDD in the top cell, because the narrower limiter placed its NB
+column against OTA4's VDD column where both run through channel 2; `blocks/taco.tcl` now
+moves each block of the support row clear of the OTAs' rising VDD columns (`clear_of`, with
+its tests), which leaves today's layout unchanged.
+
+| | four fingers of 0.42 um (run C5) | two fingers of 0.84 um (run N) |
+|---|---|---|
+| devices in OTA1's schematic, in OTA4's | 324, 26 | 196, 24 |
+| devices in the bias, in the limiter | 150, 424 | 118, 312 |
+| area of OTA1 (um2) | 1065.8 | 802.6 |
+| resistors of the RC extraction, of the view | 85,431, 33,086 | 63,206, 24,509 |
+| OTAs' supply at ICTRL_max, tt / ss / ff (uA) | 372.2 / 347.8 / 384.1 | 376.8 / 367.5 / 385.3 |
+| ota_range_low at ff, ota_range_high at ss (MHz) | 34.26, 160.30 | 34.23, 167.16 |
+| ota_damping, least (ss) | 0.0529 | 0.0525 |
+| ota_phase at tt (degrees) | 2.975 | 2.903 |
+| ota_gm_top at ss, ota_gm_bottom at ff (uS) | 1431.5, 243.9 | 1490.3, 243.0 |
+| ota_offset (mV) | 16.95 | 17.20 |
+| ota_headroom_low, ota_headroom_high at ss (mV, at least 0) | 139.97, 9.54 | 138.93, **-1.14** |
+| tuning, f at 6 and 60 uA at ss (MHz) | 19.02, 128.30 | 19.50, 133.92 |
+| tuning, f at 6 and 60 uA at ff (MHz) | 24.89, 177.32 | 24.90, 179.72 |
+| amplitude, every point (mVpp) | 220.6 to 312.9 | 227.8 to 319.3 |
+| quadrature_error_range (degrees) | 0.094 to 0.795 | 0.128 to 0.833 |
+| supply_current_top (mA) | 0.652 to 0.723 | 0.683 to 0.737 |
+| settling at 6 uA, ss (us) | 0.210 | 0.197 |
+| limiter_slope at ss (uS) | 253.8 | 309.3 |
+| the top tuning point at ss alone (run B, CPU s) | 158.3 | 99.5 |
+| `signoff run signoff/taco.toml` (CPU min) | 180.0 (run C5, beside the view check) | 108.3 (run N, alone) |
+
+Every row of `signoff/taco.toml` holds on run N but ota_headroom_high, which falls to -1.14 mV
+at ss (OTA1's pair and tail at the peak of a 400 mVpp swing at ICTRL_max), and the planted
+faults are caught as before. The kit shifts the threshold at a corner by an amount that grows
+as the instance's W falls (doc/ota.md, "Tail and bias against the kit's corners"); the
+stand-in shifts with the tail, yet the three OTAs at ICTRL_max draw 2.5 % less at ss than at
+tt with 0.84 um fingers, against 6.6 % less with 0.42 um fingers. At ss they thus draw 5.7 %
+more than today, the pair's gate-source voltage rises and its source falls, and the margin
+at the peak goes from 9.5 to -1.1 mV. The frequency at the top rises by the
+same token, from 128.30 to 133.92 MHz at ss, so ICTRL_max could fall by about 5 % and give
+the headroom back with tuning_high still met; that trim moves every bench's operating range
+and was not run. Today's tail of four fingers of 0.42 um stays, as the issue asks where a row
+does not hold; the generator's units of one and two fingers stay with their tests.
+
+The lever is as section 9 expected: the top point costs 0.63 of today's CPU, and signoff's
+whole run of `signoff/taco.toml` 0.60.
+
 ## Bench minutes
 
-| Phase | Runs | CPU min | Wall | Section 9, pruned view |
-|---|---|---|---|---|
-| `.ci/run` whole (run C) | - | 42.4 | 16.6 min | 34 CPU min, 611 s, before the limiter and bias rows |
-| tuning, full extraction (run T2, 26 cycles a point) | 3 | 48.4 (15.8 to 16.5 a corner) | 36.5 min for run T2, alone on 8 cores | 20 |
-| start-up, full extraction (run T2) | 3, two settings each | 101.3 (32.6 to 35.1 a corner) | in the same 36.5 min | 30 |
+Run C6, `.ci/run` on a clean clone of commit d7d940b, ended green in 2434 s (40.6 min) on 8
+cores; run C5, on commit e28712d with the same benches, in 2398 s. The test script's steps of
+run C6 (`build/steps`; CPU from bash's `times`, the step's own and its children's):
 
-Run O's figures, 74.8 CPU-min for tuning and 116 for start-up, came while it shared the cores
-with run C and two other runs, and are inflated by that. A tuning point at the top of the
-range costs about 250 CPU-s on the full extraction (run P), about 100 ms a step; the 36 cycles
-of the committed deck add about 40 % to run T2's tuning figure. On the full extraction the two
-benches cost 2.4 and 3.4 times section 9's figures for the pruned view, below its estimate of
-about 4. With the two spec faults and the clean run that signoff makes for them (nine more
-tuning runs, about 200 CPU-min) the oscillator would add about 370 CPU-min to CI, beyond the
-hour on 8 cores, so these benches run outside CI until the pruned view of cuarel:
-architecture, section 6.1 exists.
+| Step | Wall s | CPU min |
+|---|---|---|
+| build (`make views taco-view`) | 14 | 0.5 |
+| signoff-taco (`signoff run -j 12 signoff/taco.toml`, in the background) | 2407 | 187.1 |
+| view-check (from the end of taco's OTA runs) | 724 | 21.2 |
+| tcltest | 26 | 0.4 |
+| pytest | 352 | 4.3 |
+| rules | 4 | 0.0 |
+| signoff-prims | 74 | 2.1 |
+| mim-value | 1 | 0.0 |
+| study | 21 | 0.7 |
+| total | 2434 | 216.3 |
+
+Inside signoff-taco, DRC, LVS and RC extraction took 30 s, the benches 1554 s and the
+planted faults 851 s. signoff started all twelve bench runs at once; each ngspice process's
+CPU (sampled every 5 s from /proc, so a process's last 5 s and the bias runs of a few seconds
+are missed) and wall, beside section 9's table:
+
+| Phase | Runs | CPU min (run C6) | Wall (run C6) | Section 9, CPU min |
+|---|---|---|---|---|
+| build, tcltest, pytest, rules, primitives, mim-value, study | - | 8.0 | - | |
+| OTA and headroom benches | 6 | 23.7 | 516 to 572 s and 228 to 246 s | 34 with the row above |
+| limiter and bias benches | 6 | 8.9 | 225 to 360 s after the headroom runs | - |
+| tuning, 5 points a corner, 26 cycles a point | 3 | 45.4 | 1129 to 1141 s | 20 (15 cycles a point) |
+| start-up, two settings a corner | 3 | 64.6 | 1494 to 1550 s | 30 |
+| faults: the half-width OTA1 (tuning at 3 corners on its own view), the spacing, the open limiter's LVS, the cut tail wall | 3 | 41.0 | 851 s, after the start-up runs | 45 (with the open limiter's tuning) |
+| view check, 4 runs | 4 | 20.7 | 724 s | 6 |
+| signoff's own work: DRC, LVS, extraction, the faults' builds | - | 4.0 | 30 s and in the faults | |
+| total | | 216.3 | 40.6 min | about 320 with every bench of release 2 |
+
+The two oscillator benches cost 2.3 and 2.2 times section 9's figures: 1.31 times its
+CPU per tuning cycle at 26 cycles a point, and the start-up runs as section 9 counted them.
+Section 9 rated the view at 0.33 CPU-s per simulated ns at the top of the range at ss; the
+view of 0.03 % costs 0.79 (run B: 158.3 CPU-s for the top point, about 11 s of it the deck's
+load, over 186 ns), because it holds twice the resistors of the 1 % view and cuarel_taco's
+extraction carries the bias, the limiter and the wiring beside the OTAs and the array of
+section 10's figure. The critical path is the start-up runs (26 min) and then the half-width
+fault's tuning runs (14 min); the view check runs beside them.
+
+The benches not yet built, projected from these rates:
+
+| Phase | Section 9, CPU min | Projected, CPU min | Ground |
+|---|---|---|---|
+| quad, 30 samples x 3 corners, both ends | 125 | 387 | run Q: 4.3 CPU-min a sample at 20 cycles an end (1546 CPU-s for six samples, three at a time beside run C3); 13 cycles read a false dead end (run V) |
+| thd, 3 corners | 20 | 26 | section 9's figure at the tuning bench's ratio, 1.31 |
+| supply_step, 3 corners | 30 | 65 | section 9's figure at the start-up bench's ratio, 2.15 |
+| pnoise, tt (stretch) | 10 | 22 | as supply_step |
+| total with today's CI | about 320 | about 716 | |
+
+About 716 CPU-min on 8 cores is at least 90 wall minutes, twice the 45-minute target: item 4
+of the issue is not met, and the quad row stays outside CI (`taco:spec:quadrature_error` on
+signoff/pending). The levers, with what each gives:
+
+- the tail unit of two fingers (section "Tail unit of two fingers", run N): every oscillator
+  run at about 0.6 of its CPU (tuning 26.6, start-up 39.5, faults 24.1, OTA and headroom
+  9.9, limiter 4.8 CPU-min; signoff's whole run 1400 s alone on 8 cores, without the view
+  check beside it), about 430 CPU-min and 54 wall minutes for the projection with the rest
+  at 0.6; it costs ota_headroom_high at ss until ICTRL_max is trimmed;
+- quad at fewer cycles from a closer .ic: 13 cycles an end read a false dead end at tt and
+  ICTRL_min, 16 and 20 cycles came within 0.023 and 0.010 degree of 36 (run V), so 16
+  cycles would take about 0.8 of the quad's CPU;
+- the start-up bench, the critical path, from rest for 1 us plus 22 periods at each end,
+  where the rows ask only its settling and final amplitude.
+
+Run Q's two samples at each corner met the 4 degrees at both ends: 0.887/0.200 and
+0.324/0.176 degree at tt (ICTRL_min/ICTRL_max), 0.776/0.059 and 0.440/0.362 at ss,
+0.772/0.266 and 0.041/0.180 at ff.
