@@ -71,7 +71,8 @@ A tail unit of two fingers of 0.84 um, with the stand-in and the bias diode buil
 same unit, tracks the corners more tightly: the three OTAs at ICTRL_max draw 376.8, 367.5 and
 385.3 uA at tt, ss and ff, against 372.2, 347.8 and 384.1 uA with today's unit of four 0.42
 um fingers (runs N and C5 of doc/taco.md, section "Tail unit of two fingers"). The 5.7 % more
-current at ss takes ota_headroom_high from 9.5 to -1.1 mV, so the cells keep today's unit.
+current at ss takes ota_headroom_high from 9.5 to -1.1 mV, so the cells keep today's unit;
+with ICTRL_max trimmed to 227 uA every OTA row holds on it, the headroom at 3.9 mV (run N2).
 
 ## Load against the extraction
 
