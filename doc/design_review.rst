@@ -353,7 +353,7 @@ The grades are ours.
        unit of two fingers of 0.84 um (run N of doc/taco.md, section "Tail unit of two
        fingers") cut the top tuning point to 0.63 of its CPU and signoff's whole run to 0.60,
        but ota_headroom_high fell to -1.14 mV at ss, so today's tail of four 0.42 um fingers
-       stays; with ICTRL_max trimmed by 5.5 % every OTA row held on it (run N2, headroom 3.9
+       stays; with ICTRL_max trimmed by 5.4 % every OTA row held on it (run N2, headroom 3.9
        mV), a change of the datasheet's range whose benches and crossings are not run yet. A
        unit of one finger would leave OTA4 a lone finger, which the generator does not draw.
    * - V4

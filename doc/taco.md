@@ -33,7 +33,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | C4 | `.ci/run` on a clean clone of commit dcc4c07 | the oscillator benches on the view at 26 cycles a tuning point, signoff on 12 job slots and the view check beside it; the OTA bench at ff was killed for memory when the view check's four runs started beside it, and the rest passed; 2506 s |
 | C5 | `.ci/run` on a clean clone of commit e28712d | as run C4, with the view check held back until taco's OTA and headroom runs have ended; 2398 s |
 | N | `signoff run -j 12 signoff/taco.toml` in a copy of commit 417d105 whose `blocks/ota.tcl`, `blocks/bias.tcl` and `blocks/limiter.tcl` draw the NB-fed rows from units of two fingers of 0.84 / 0.5 um, with its schematics rebuilt (`make views cells taco-view`) and the bias stand-in of `benches/taco_range.sp` at 128 fingers of 0.84 um | the tail unit of two fingers; alone on 8 cores, 1400 s |
-| N2 | `signoff sim signoff/taco.toml ota headroom --samples 0 --at ictrl_max=227u`, and the tuning bench's top point at tt, ss and ff with the same `--at`, in the tree of run N | the two-finger tail with ICTRL_max trimmed by 5.5 %; two runs at a time |
+| N2 | `signoff sim signoff/taco.toml ota headroom --samples 0 --at ictrl_max=227u`, and the tuning bench's top point at tt, ss and ff with the same `--at`, in the tree of run N | the two-finger tail with ICTRL_max trimmed by 5.4 %; two runs at a time |
 | B | `signoff sim signoff/taco.toml tuning --corner ss --samples 0 --at tuning_first=5 --at tuning_last=5`, timed by `/usr/bin/time`, in the tree of run N and in commit 417d105 | the top tuning point at ss on each view, one after the other: the first beside the last two minutes of run C5's half-width fault, the second alone |
 | C6 | `.ci/run` on a clean clone of commit d7d940b | as run C5, with each ngspice process's CPU sampled from /proc every 5 s beside it; 2434 s |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
@@ -508,15 +508,15 @@ its tests), which leaves today's layout unchanged.
 | the top tuning point at ss alone (run B, CPU s) | 158.3 | 99.5 |
 | `signoff run signoff/taco.toml` (CPU min) | 180.0 (run C5, beside the view check) | 108.3 (run N, alone) |
 
-Every row of `signoff/taco.toml` holds on run N but ota_headroom_high, which falls to -1.14 mV
-at ss (OTA1's pair and tail at the peak of a 400 mVpp swing at ICTRL_max), and the planted
-faults are caught as before. The kit shifts the threshold at a corner by an amount that grows
+Every row of `signoff/taco.toml` holds on run N but ota_headroom_high, which falls to -1.14
+mV at ss (the least vds - vdsat of OTA1 at the peak of a 400 mVpp swing at ICTRL_max), and
+the planted faults are caught as before. The kit shifts the threshold at a corner by an amount that grows
 as the instance's W falls (doc/ota.md, "Tail and bias against the kit's corners"); the
 stand-in shifts with the tail, yet the three OTAs at ICTRL_max draw 2.5 % less at ss than at
 tt with 0.84 um fingers, against 6.6 % less with 0.42 um fingers. At ss they thus draw 5.7 %
 more than today, the pair's gate-source voltage rises and its source falls, and the margin
 at the peak goes from 9.5 to -1.1 mV. The frequency at the top rises by the
-same token, from 128.30 to 133.92 MHz at ss. Run N2 trimmed ICTRL_max by the same 5.5 %, to
+same token, from 128.30 to 133.92 MHz at ss. Run N2 trimmed ICTRL_max by 5.4 %, to
 227 uA at the OTAs (56.75 uA into cuarel_taco): every OTA row then holds, ota_headroom_high at
 3.9 mV at ss (9.5 mV today) with the OTAs drawing 349.3 uA there, ota_gm_top 1437.6 uS, and
 the top tuning point reads 149.53, 128.86 and 172.06 MHz at tt, ss and ff, 299.6/314.2 mVpp
