@@ -175,12 +175,16 @@ proc cuarel::taco::clear_of {rising falling x space} {
     return $x
 }
 
+# Centre and half width of the metal3 column that drop draws over a port's chunk x1 to x2
+proc cuarel::taco::column {x1 x2} {
+    list [expr {($x1 + $x2) / 2}] [expr {max(($x2 - $x1) / 2, [cuarel::rules::get met3.1] / 2 + 10)}]
+}
+
 # Metal3 column from y_from to the net's track, with a via2 there; records the tap.
 proc cuarel::taco::drop {channelvar tapsvar net x1 x2 y_from} {
     upvar $channelvar channel $tapsvar taps
     lassign [dict get $channel $net] ty width
-    set x [expr {($x1 + $x2) / 2}]
-    set hw [expr {max(($x2 - $x1) / 2, [cuarel::rules::get met3.1] / 2 + 10)}]
+    lassign [column $x1 $x2] x hw
     set land [expr {$width / 2 + [cuarel::rules::get met3.4]}]
     set low [expr {min($y_from, $ty - $land)}]
     set high [expr {max($y_from, $ty + $land)}]
@@ -277,14 +281,16 @@ proc cuarel::taco::draw {params {folder .}} {
     set rising {}
     foreach {cell dx dy} $placed {
         lassign [dict get $info $cell VDD.chunk] cx1 cy1 cx2 cy2
-        lappend rising [expr {$cx1 + $dx}] [expr {$cx2 + $dx}]
+        lassign [column $cx1 $cx2] cx hw
+        lappend rising [expr {$cx - $hw + $dx}] [expr {$cx + $hw + $dx}]
     }
     foreach {cell map} $row_support {
         lassign [dict get $info $cell bbox] x1 y1 x2 y2
         set falling {}
         foreach port [dict keys $map] {
             lassign [dict get $info $cell $port.chunk] cx1 cy1 cx2 cy2
-            lappend falling [expr {$cx1 - $x1}] [expr {$cx2 - $x1}]
+            lassign [column $cx1 $cx2] cx hw
+            lappend falling [expr {$cx - $hw - $x1}] [expr {$cx + $hw - $x1}]
         }
         set x [clear_of $rising $falling $x [cuarel::rules::get met3.2]]
         set dx [expr {$x - $x1}]

@@ -8,9 +8,9 @@
 # strip. A unit of nf fingers is nf/2 elements, half of them on each side of the centre,
 # and the right half of the row mirrors the left, so every segment's centroid is the
 # row's centre. A row of one segment, such as a tail row, has no centroid to match and
-# may take units of one or two fingers, so long as its fingers pair up into elements. All active gates share one poly line below the row; the diode's drain
-# strips run down onto it in local interconnect. Drains leave upwards to one metal2 track
-# per segment.
+# may take units of one or two fingers, so long as its fingers pair up into elements. All
+# active gates share one poly line below the row; the diode's drain strips run down onto it
+# in local interconnect. Drains leave upwards to one metal2 track per segment.
 
 source [file join [file dirname [info script]] rules.tcl]
 source [file join [file dirname [info script]] geom.tcl]
@@ -313,7 +313,7 @@ proc cuarel::mirror::draw {params {folder .}} {
         set gate_m1 [list [expr {$pitch - $hc - [cuarel::rules::get met1.5]}] [expr {$gate_low - $m1enc}] \
             [expr {(2 * $count - 1) * $pitch + $hc + [cuarel::rules::get met1.5]}] [expr {$gate_high + $m1enc}]]
         # A row of one element has one gate contact; its metal1 grows along the line to
-        # the least area, within the active fingers.
+        # the least area.
         lassign $gate_m1 gx1 gy1 gx2 gy2
         set height [expr {$gy2 - $gy1}]
         set short [expr {([cuarel::rules::get met1.6] + $height - 1) / $height - ($gx2 - $gx1)}]

@@ -85,6 +85,14 @@ proc taco_folder {label} {
 
 # COLUMNS THROUGH CHANNEL 2: clear_of moves a support block right of the OTAs' rising VDD
 # columns; space 60, the metal3 spacing
+test taco-column-chunk {a column as wide as its port's chunk} -body {
+    cuarel::taco::column 100 180
+} -result {140 40}
+
+test taco-column-narrow {a narrow chunk gets a column of the metal3 width and 10 more a side} -body {
+    cuarel::taco::column 100 120
+} -result {110 40}
+
 test taco-clear-apart {columns already clear stay where they are} -body {
     cuarel::taco::clear_of {100 180} {0 80 300 380} 240 60
 } -result 240
