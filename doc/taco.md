@@ -37,6 +37,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | B | `signoff sim signoff/taco.toml tuning --corner ss --samples 0 --at tuning_first=5 --at tuning_last=5`, timed by `/usr/bin/time`, in the tree of run N and in commit 417d105 | the top tuning point at ss on each view, one after the other: the first beside the last two minutes of run C5's half-width fault, the second alone |
 | C6 | `.ci/run` on a clean clone of commit d7d940b | as run C5, with each ngspice process's CPU sampled from /proc every 5 s beside it; 2434 s |
 | C7 | `.ci/run` on a clean clone of commit ceb2384 | as run C6, with nothing beside it; 2213 s |
+| C8 | `.ci/run` on a clean clone of commit e9af297 | as run C7; 2556 s |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
 | L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
@@ -534,7 +535,9 @@ whole run of `signoff/taco.toml` 0.60.
 
 Run C6, `.ci/run` on a clean clone of commit d7d940b, ended green in 2434 s (40.6 min) on 8
 cores; run C5, on commit e28712d with the same benches, in 2398 s, and run C7, on commit
-ceb2384 with nothing beside it, in 2213 s (signoff-taco 2185 s and 168.8 CPU-min). The test script's steps of
+ceb2384 with nothing beside it, in 2213 s (signoff-taco 2185 s and 168.8 CPU-min), and run
+C8, on commit e9af297 alone, in 2556 s (signoff-taco 2530 s and 184.6 CPU-min): the same work
+ends 37 to 43 minutes apart from run to run, 2.4 minutes inside the 45 at the slowest. The test script's steps of
 run C6 (`build/steps`; CPU from bash's `times`, the step's own and its children's):
 
 | Step | Wall s | CPU min |
