@@ -2,8 +2,17 @@
 
 * benches/taco_range.sp supplies the range, the frequencies expected at ss and the bench load.
 * The run starts from the operating point with EN low, so OUTI is parked at VDD and OUTQ at VCM,
-* and lasts the settling limit plus two windows of 10 cycles and two spare cycles. startup_first
-* and startup_last choose the settings (both by default), as the view's check runs one.
+* and lasts at most the settling limit plus two windows of 10 cycles and two spare cycles.
+* startup_first and startup_last choose the settings (both by default), as the view's check runs
+* one.
+*
+* A setting ends early once both outputs have held: the peak-to-peak swing of each of the last
+* startup_hold_windows windows of 10 expected periods lies within startup_hold of their
+* largest. The check runs every two expected periods, by a stop and a resume of the transient.
+* Three windows, not two, so that a single overshoot cannot hold: the window that holds its
+* peak swings wider than one of the others. A slow drift (1.3 % a window at the cold ss
+* crossing, run XS of doc/taco.md) never holds, so it runs the whole length and the post script
+* judges it as before.
 .csparam ictrl_lo = {ictrl_min/diode_ratio}
 .csparam ictrl_hi = {ictrl_max/diode_ratio}
 .csparam f_lo = {f_expect_lo}
@@ -12,6 +21,8 @@
 .csparam settle_limit = {startup_limit}
 .csparam first = {startup_first}
 .csparam last = {startup_last}
+.csparam hold = {startup_hold}
+.csparam hold_windows = {startup_hold_windows}
 
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 {startup_enable} 0 {startup_enable+1n} {vdd})
@@ -41,8 +52,49 @@ foreach setting 1 2
   end
   let tstep = period/100
   let tstop = enable + settle_limit + 22*period
+  let window = 10*period
+  let interval = 2*period
+  let check = enable + hold_windows*window
   alter Ictrl dc = $&current
+  * From the second setting on, ngspice warns that this stop lies before the time where the
+  * last setting's transient was left, and keeps it for the new transient.
+  delete all
+  if check < tstop
+    stop when time > $&check
+  end
   tran $&tstep $&tstop 0 $&tstep
+
+  * HOLD CHECK every two expected periods
+  while check < tstop
+    let now = time[length(time)-1]
+    let spread = 0
+    foreach output v(outi) v(outq)
+      let largest = 0
+      let least = 10
+      let back = 0
+      while back < hold_windows
+        let inside = (time gt now - (back+1)*window) and (time le now - back*window)
+        let swing = vecmax($output*inside - 10*(1 - inside)) - vecmin($output*inside + 10*(1 - inside))
+        let largest = (swing gt largest) ? swing : largest
+        let least = (swing lt least) ? swing : least
+        let back = back + 1
+      end
+      let share = (largest - least)/largest
+      let spread = (share gt spread) ? share : spread
+    end
+    if spread <= hold
+      break
+    end
+    let check = check + interval
+    delete all
+    if check < tstop
+      stop when time > $&check
+    end
+    resume
+  end
+  delete all
+  let end_us = time[length(time)-1]*1e6
+  echo startup_end_us = $&end_us
   wrdata startup_{$&count}.dat v(outi) v(outq)
   destroy all
 end

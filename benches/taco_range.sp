@@ -26,6 +26,9 @@
 .param tuning_kick_c=1.2p
 * The points of the tuning bench and the settings of the start-up bench that a run makes
 .param tuning_first=1 tuning_last=5 startup_first=1 startup_last=2
+* The start-up bench ends a setting once each output's swing has held within 0.5 % over three
+* windows of 10 expected periods
+.param startup_hold=0.005 startup_hold_windows=3
 * 20 cycles a quad setting. The view's tuning runs cut short at each end of the range (run V
 * of doc/taco.md): with windows ending at cycle 13, tt at ICTRL_min still rose more than 2 %
 * between them and read dead; ending at 16 and 20, every end's phase error came within 0.023

@@ -13,15 +13,17 @@ TAU = 100e-9                        # stand-in amplitude rise after the enable e
 
 
 # cuarel_taco as two sines in quadrature whose frequency follows ICTRL; with grow, the
-# amplitude rises from zero at the enable edge with time constant TAU.
-def standin(amplitude="0.1", lag="pi/2"):
+# amplitude rises from zero at the enable edge with time constant TAU. OUTQ takes OUTI's
+# amplitude unless it is given its own.
+def standin(amplitude="0.1", lag="pi/2", quadrature=None):
+    quadrature = amplitude if quadrature is None else quadrature
     return "\n".join([
         f".include {ROOT / 'benches' / 'taco_range.sp'}",
         ".subckt cuarel_taco VDD VSS ICTRL EN OUTI OUTQ",
         f"RI ICTRL VSS {ICTRL_OHMS:g}",
         f"RS VDD VSS {SUPPLY_OHMS:g}",
         f"BI OUTI VSS V = 0.81 + ({amplitude})*sin(2*pi*{HZ_PER_VOLT:g}*v(ICTRL)*time)",
-        f"BQ OUTQ VSS V = 0.81 + ({amplitude})*sin(2*pi*{HZ_PER_VOLT:g}*v(ICTRL)*time - {lag})",
+        f"BQ OUTQ VSS V = 0.81 + ({quadrature})*sin(2*pi*{HZ_PER_VOLT:g}*v(ICTRL)*time - {lag})",
         ".ends", ""])
 
 
@@ -123,6 +125,102 @@ def test_startup_deck_never_starts(tmp_path):
     result = post("startup", tmp_path, run)
     assert result.returncode != 0
     assert "settle_us" not in result.stdout
+
+
+# Start-up hold: the deck's window is 10 periods expected at ss (20 and 140 MHz), and a setting
+# ends once the swing of the last three windows has held within 0.5 %. The stand-in runs at 24
+# and 240 MHz, so a window holds 12 and 17 of its cycles.
+HOLD = 0.005
+HOLD_WINDOWS = 3
+ENABLE = 5e-9
+SETTLE_LIMIT = 1e-6
+EXPECTED = (20e6, 140e6)
+
+
+def window(expected):
+    return 10 / expected
+
+
+# From the enable edge the amplitude moves by the factor (1 + rate) each window of the
+# setting's own length, so the largest and least of three windows differ by about 2 x rate.
+def drifting(rate):
+    length = f"(v(ICTRL) < 0.3 ? {window(EXPECTED[0]):g} : {window(EXPECTED[1]):g})"
+    return f"0.1*(time > {ENABLE:g} ? (1 + {rate:g})**((time - {ENABLE:g})/{length}) : 1)"
+
+
+def ends(run):
+    return [float(line.split(" = ")[1]) * 1e-6 for line in run.stdout.splitlines()
+            if line.startswith("startup_end_us = ")]
+
+
+def whole(expected):
+    return ENABLE + SETTLE_LIMIT + 22 / expected
+
+
+def first_check(expected):
+    return ENABLE + HOLD_WINDOWS * window(expected)
+
+
+def hold_run(tmp_path, amplitude, quadrature=None):
+    run = run_deck(ROOT / "benches" / "startup.sp", tmp_path, standin(amplitude, quadrature=quadrature))
+    assert run.returncode == 0, run.stderr[-2000:]
+    found = ends(run)
+    assert len(found) == 2
+    for index, end in enumerate(found, 1):
+        last = (tmp_path / f"startup_{index}.dat").read_text().splitlines()[-1]
+        assert float(last.split()[0]) == pytest.approx(end, rel=1e-4)
+    return found
+
+
+# A steady swing holds at the first check, three windows after the enable edge.
+def test_startup_deck_steady_ends_at_first_check(tmp_path):
+    for end, expected in zip(hold_run(tmp_path, "0.1"), EXPECTED):
+        assert end == pytest.approx(first_check(expected), abs=1 / expected / 50)
+
+
+# The check slides every two expected periods. A window's swing is its largest, so a swing
+# that steps down 12 expected periods after the enable edge holds once all three windows lie
+# after the step, and one that steps up once the step lies in the first window; each at the
+# first check after that (give or take a cycle for a peak to fall in the window), or at the
+# whole length.
+@pytest.mark.parametrize("before, after, windows", [(0.1, 0.05, HOLD_WINDOWS), (0.05, 0.1, HOLD_WINDOWS - 1)])
+def test_startup_deck_hold_slides(tmp_path, before, after, windows):
+    jumps = [ENABLE + 12 / expected for expected in EXPECTED]
+    at = f"(v(ICTRL) < 0.3 ? {jumps[0]:g} : {jumps[1]:g})"
+    for end, expected, jump in zip(hold_run(tmp_path, f"(time < {at} ? {before} : {after})"), EXPECTED, jumps):
+        earliest = max(jump + windows * window(expected), first_check(expected))
+        if earliest < whole(expected) - 1 / expected / 50:
+            assert earliest <= end <= earliest + 3 / expected
+        else:
+            assert end == pytest.approx(whole(expected), rel=1e-3)
+
+
+# Just inside and just past the 0.5 %, falling and rising
+@pytest.mark.parametrize("rate", [-0.00225, 0.00225])
+def test_startup_deck_hold_just_inside(tmp_path, rate):
+    for end, expected in zip(hold_run(tmp_path, drifting(rate)), EXPECTED):
+        assert end == pytest.approx(first_check(expected), abs=1 / expected / 50)
+
+
+@pytest.mark.parametrize("rate", [-0.00275, 0.00275])
+def test_startup_deck_hold_just_past(tmp_path, rate):
+    for end, expected in zip(hold_run(tmp_path, drifting(rate)), EXPECTED):
+        assert end == pytest.approx(whole(expected), rel=1e-3)
+
+
+# The slow drift of the cold ss crossing, 1.3 % a window, never reads as held.
+def test_startup_deck_slow_drift_runs_whole(tmp_path):
+    for end, expected in zip(hold_run(tmp_path, drifting(-0.013)), EXPECTED):
+        assert end == pytest.approx(whole(expected), rel=1e-3)
+
+
+# Either output drifting alone keeps the setting running.
+@pytest.mark.parametrize("drifts", ["outi", "outq"])
+def test_startup_deck_hold_needs_both_outputs(tmp_path, drifts):
+    steady, moving = "0.1", drifting(-0.00275)
+    amplitudes = (moving, steady) if drifts == "outi" else (steady, moving)
+    for end, expected in zip(hold_run(tmp_path, *amplitudes), EXPECTED):
+        assert end == pytest.approx(whole(expected), rel=1e-3)
 
 
 # tuning_first and tuning_last run one point alone: the top point, written as the run's only one
