@@ -36,7 +36,6 @@ CL2 outq 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outi) v(outq)
 let count = 0
 foreach setting 1 2
   if $setting < first or $setting > last
@@ -56,9 +55,12 @@ foreach setting 1 2
   let interval = 2*period
   let check = enable + hold_windows*window
   alter Ictrl dc = $&current
-  * From the second setting on, ngspice warns that this stop lies before the time where the
-  * last setting's transient was left, and keeps it for the new transient.
+  * delete all drops the save list too, and a transient without one saves every node of the
+  * view, so the outputs are saved again before each transient. From the second setting on,
+  * ngspice warns that the stop lies before the time where the last transient was left, and
+  * keeps it for the new one.
   delete all
+  save v(outi) v(outq)
   if check < tstop
     stop when time > $&check
   end

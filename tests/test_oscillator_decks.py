@@ -223,6 +223,24 @@ def test_startup_deck_hold_needs_both_outputs(tmp_path, drifts):
         assert end == pytest.approx(whole(expected), rel=1e-3)
 
 
+# ngspice's delete all drops the save list with the stops, and a transient with no save list
+# keeps every node of the view (1.5 GB in place of 0.7 GB a run, which took run C10's OTA bench
+# at ff out for memory): each transient must follow a save.
+def test_startup_deck_saves_after_delete():
+    saved = False
+    transients = 0
+    for line in (ROOT / "benches" / "startup.sp").read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["delete", "all"]:
+            saved = False
+        elif words[:1] == ["save"]:
+            saved = True
+        elif words[:1] == ["tran"]:
+            assert saved, "a transient with no save list after delete all"
+            transients += 1
+    assert transients == 1
+
+
 # tuning_first and tuning_last run one point alone: the top point, written as the run's only one
 def test_tuning_deck_one_point(tmp_path):
     run = run_deck(ROOT / "benches" / "tuning.sp", tmp_path,
