@@ -356,6 +356,16 @@ The grades are ours.
        stays; with ICTRL_max trimmed by 5.4 % every OTA row held on it (run N2, headroom 3.9
        mV), a change of the datasheet's range whose benches and crossings are not run yet. A
        unit of one finger would leave OTA4 a lone finger, which the generator does not draw.
+       Two of section 9's levers are now taken. The start-up bench ends a setting once both
+       outputs have held within 0.5 % over three windows of 10 periods (run H of doc/taco.md,
+       section "Start-up hold"). Its figures at tt, ss and ff are unchanged to 0.03 %, the
+       top of the range runs a fifth of its old length, and a slow drift still runs the
+       whole length (``tests/test_oscillator_decks.py``). The half-width fault runs the tuning bench's top
+       point alone (run FH). Run C11 of ``.ci/run`` on a clean clone ended green in 36.6
+       minutes, with 230.8 CPU-min in an hour that ran the unchanged tuning bench at 1.52
+       times run C6's CPU. The projection with quad, THD, supply step and phase noise is
+       still about 640 CPU-min at run C6's rates, and about 340 with the two-finger tail and
+       16-cycle quad ends, so the budget stays open until the redesign and the quad bench.
    * - V4
      - The ring rule cannot judge a block: OTA1's eight tail rows share their ptap walls, so
        "one hole holding every device" fails the intact OTA, and "every device in some hole"

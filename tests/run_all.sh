@@ -59,10 +59,10 @@ step signoff-prims signoff run signoff/prims.toml
 step mim-value make --no-print-directory mim-value PYTHON="${PYTHON:-python3}"
 step study make --no-print-directory study PYTHON="${PYTHON:-python3}"
 # The view check's four ngspice runs take about 0.75 GB each. They start once taco's OTA and
-# headroom runs have written their figures, or its sign-off has ended: each OTA run holds about
-# 4 GB, and beside them the check's runs were killed for memory (run C4 of doc/taco.md). They
-# yield the cores to taco's start-up runs, the longest path, and run in those that the
-# half-width fault's three tuning runs leave free.
+# headroom runs have written their figures, or its sign-off has ended: each OTA run holds up to
+# 6 GB, and beside them the check's runs were killed for memory (run C4 of doc/taco.md). They
+# yield the cores to taco's tuning runs, the longest path, and run in those that the
+# half-width fault's three top points leave free.
 until [ $taco -eq 0 ] || [ -f build/steps/signoff-taco ] || \
       [ "$(ls build/signoff/taco/spec/ota/*/post.log build/signoff/taco/spec/headroom/*/post.log 2>/dev/null | wc -l)" -ge 6 ]; do
     sleep 10

@@ -38,6 +38,15 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | C6 | `.ci/run` on a clean clone of commit d7d940b | as run C5, with each ngspice process's CPU sampled from /proc every 5 s beside it; 2434 s |
 | C7 | `.ci/run` on a clean clone of commit ceb2384 | as run C6, with nothing beside it; 2213 s |
 | C8 | `.ci/run` on a clean clone of commit e9af297 | as run C7; 2556 s |
+| H0 | `signoff sim signoff/taco.toml startup --samples 0` on commit 99e6c85 | the start-up bench as it ran before the hold, on the view at tt, ss and ff, beside runs H, XH and FH (three to eleven ngspice runs on 8 cores) |
+| H | the command of run H0 with the hold of `benches/startup.sp` | the same three runs, started 13 minutes after run H0's |
+| XH | `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner CORNER` with the hold | the start-up bench on the view at the four crossings, beside runs H0, H and FH |
+| XW | `signoff sim analysis/crossings_oscillator.toml startup --samples 0 --corner ss_cold --at startup_hold=0 --at startup_first=2` | the start-up bench's top setting at ss and -40 C on the view for its whole length, beside run C9 |
+| FH | `signoff sim signoff/taco.toml tuning --samples 0` in a copy of the tree with `tests/faults/ota1_half_w.patch` applied and built by its entry's `make views cells taco-view` | the half-width fault's tuning runs, its top point alone, at tt, ss and ff, beside runs H0 and XH |
+| C9 | `.ci/run` on a clean clone of commit 09dd1fd, the hold and the half-width fault's top point, with each ngspice process's CPU sampled from /proc every 2 s | beside runs XW and H0's rerun at ff; the OTA bench at ss was killed for memory, and the run was stopped after signoff's faults |
+| C10 | `.ci/run` on a clean clone of commit 09dd1fd, sampled as run C9, with each process's peak memory and the least available memory | nothing beside it; the OTA bench at ff was killed for memory with the start-up runs at 1.5 GB each, and the run was stopped |
+| C11 | `.ci/run` on a clean clone of commit 602a258, sampled as run C10 | run M's base-tree start-up run beside its first 5 minutes; 2195 s |
+| M, M2 | `signoff sim signoff/taco.toml startup --samples 0 --corner tt --at startup_first=2 --at startup_limit=0.3u`, timed by `/usr/bin/time -v`, on commit 09dd1fd and with the save list restored | the top setting alone, 0.243 us held; two at a time |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
 | L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
@@ -221,10 +230,20 @@ degrees, and is counted in dead_points. The parameters tuning_first and tuning_l
 run of the points, all five unless set, as the view check runs the top point alone.
 
 `benches/startup.sp` starts each of ICTRL_min and ICTRL_max from the operating point with EN
-low, so OUTI sits at VDD and OUTQ at VCM, raises EN at 5 ns and runs for the settling limit of
-1 us plus 22 expected periods. `analysis/startup.py` takes the final amplitude from the last
-two windows of 10 cycles, needs them within 2 % and inside 150 to 400 mVpp, and prints the
-time after the enable edge from which every cycle stays within 10 % of it.
+low, so OUTI sits at VDD and OUTQ at VCM, raises EN at 5 ns and runs for at most the settling
+limit of 1 us plus 22 expected periods. `analysis/startup.py` takes the final amplitude from
+the last two windows of 10 cycles, needs them within 2 % and inside 150 to 400 mVpp, and
+prints the time after the enable edge from which every cycle stays within 10 % of it.
+
+A setting ends before that length once both outputs have held. Every two expected periods the
+deck stops the transient and takes each output's peak-to-peak swing over the last three
+windows of 10 expected periods. If the three lie within 0.5 % of the largest for both outputs,
+the setting ends there; otherwise the transient resumes. A window's swing is its largest, so
+three windows span 20 periods of the envelope, and a lone overshoot cannot hold: the window
+that holds its peak swings wider than the window 10 periods away from it. The post script
+sees the same record as before over its last 20 cycles. A drift of 0.3 % a window or more
+never holds, so a slow settling, such as the 1.3 % a window of the cold ss crossing (run XS),
+runs the whole length and is judged as before.
 
 `benches/quad.sp` runs one mismatch sample, which signoff draws and holds for the whole run,
 at ICTRL_min and then ICTRL_max, each from the .ic at VCM with the tuning bench's kick for
@@ -244,6 +263,12 @@ deck on the stand-in reads the stand-in's 2.86 degrees of lag in both settings t
 runs each setting for 20 cycles of its expected period, and kicks each end by its own figure
 (`tests/test_quad_post.py` holds the post script to synthetic records: both senses and orders,
 a dead setting at 180 degrees, a drift just each side of 2 % between the 5-cycle windows).
+On the stand-in the start-up deck's hold behaves as intended. A steady swing ends at the first
+check, three windows after the enable edge, and so does a drift of 0.225 % a window (0.45 % over
+the three windows). A drift of 0.275 % a window (0.55 %) runs the whole length, falling or rising,
+and so do the 1.3 % of the cold ss crossing and a drift on either output alone. A swing that
+steps up ends at the first check after the step has entered the first window, and one that
+steps down at the first check after the step has left it.
 
 ## Rows
 
@@ -341,7 +366,7 @@ by as much; run F checks the faults of run P through signoff.
 
 | Fault | Entry | Run | Result |
 |---|---|---|---|
-| OTA1's pair at half width | spec:tuning_high, `signoff/taco.toml` (in CI, on the view of its copy) | G2 at tt, ss and ff; G and F on the full extraction | caught at all three: the top point stops oscillating, so f_high reads 0 MHz and the row fails; two points die at tt and ff and four at ss |
+| OTA1's pair at half width | spec:tuning_high, `signoff/taco.toml` (in CI, on the view of its copy, the top point alone) | FH, G2 at tt, ss and ff; G and F on the full extraction | caught at all three: the top point stops oscillating, so f_high reads 0 MHz and the row fails; two points die at tt and ff and four at ss |
 | limiter input open in the top cell | lvs:cuarel_taco, `signoff/taco.toml` | C, C2, G2 | caught by LVS |
 | limiter input open in the top cell | spec:amplitude, `analysis/oscillator.toml` | G2 on its view at tt, ss and ff; G on the full extraction | not caught: 219.9 to 322.3 mVpp over every point of the three corners, inside 150 to 400 mVpp |
 | limiter input open in the top cell | spec:amplitude_limit, `analysis/oscillator.toml` | G2 on its view at tt, ss and ff | not caught: the faulted oscillator reads up to 310.2, 297.2 and 322.3 mVpp at tt, ss and ff, above 288 mVpp, but the intact one already fails the row at the fourth and fifth points of every corner (runs C3 and T3); listed as `miss:fault:limiter_open_amplitude_limit` |
@@ -392,6 +417,14 @@ reads 192, 109 and 79 mVpp in three windows of 10 cycles, at 138.3 MHz in the la
 MHz for the intact top point (run T3). Equation (4) on the study's schematics predicted 139.3 MHz at
 ss (doc/sizing.md), 0.7 % from the decaying frequency, and 138 MHz would pass tuning_high: the
 fault is caught because the damping at the top goes negative, not by the frequency.
+
+The half-width patch also sets the copy's tuning bench to its top point alone, since
+tuning_high reads only that point, and every point starts from its own kick at VCM, so the top
+point run alone is the same run as inside the five (the view check relies on the same fact).
+Run FH built the patched copy as the entry does and ran its tuning bench: the top point read
+dead at tt, ss and ff, so tuning_high read 0 MHz at each, as in run G2. The three runs took 6.7
+minutes and 18.7 CPU-min beside four to seven other ngspice runs, against 14 minutes and 41.0
+CPU-min for the five points in run C6.
 
 The open limiter changes the amplitude little, because the drawn limiter does little in the
 oscillator: with it, the three corners give 220.7 to 312.9 mVpp (run T3), and without it 219.9
@@ -531,7 +564,107 @@ up with the time budget.
 The lever is as section 9 expected: the top point costs 0.63 of today's CPU, and signoff's
 whole run of `signoff/taco.toml` 0.60.
 
+## Start-up hold
+
+The start-up bench paid for its full length at every setting: 1 us plus 22 expected periods
+after the enable edge, which at the top of the range is 16,000 steps of 71 ps, although the top
+settles within 0.036 us. Section 9 names an end once the envelope has held as a lever, so the
+deck now ends a setting once both outputs have held within 0.5 % over three windows of 10
+expected periods (section "Benches"). Runs H0 and H ran the deck before and after that change
+on the view, beside other runs; the figures are OUTI/OUTQ final amplitude (mVpp), settling
+(us) and the length of the record after the enable edge (us).
+
+| Corner, setting | H0 amplitude | H amplitude | H0 settling | H settling | H0 length | H length |
+|---|---|---|---|---|---|---|
+| tt, 6 uA | 233.51/245.46 | 233.49/245.44 | 0.183243 | 0.183244 | 2.100 | 1.600 |
+| tt, 60 uA | 301.06/312.19 | 301.03/312.19 | 0.028196 | 0.028196 | 1.157 | 0.243 |
+| ss, 6 uA | 220.88/231.69 | 220.87/231.70 | 0.210471 | 0.210472 | 2.100 | 2.100 |
+| ss, 60 uA | 299.26/312.83 | 299.31/312.90 | 0.035874 | 0.035875 | 1.157 | 0.243 |
+| ff, 6 uA | not ended | 240.77/252.57 | | 0.161181 | 2.100 | 1.600 |
+| ff, 60 uA | not ended | 302.62/312.51 | | 0.024225 | 1.157 | 0.243 |
+
+Run H0 at ff hit the bench's 45-minute time-out, sharing the 8 cores with up to eleven
+ngspice runs; there
+run T3 read 240.8/252.6 and 302.5/312.4 mVpp on the full extraction, and run C5 settling
+times of 0.161 and 0.024 us on the view. Every amplitude of run H lies within 0.03 % of run
+H0's (0.05 % of run T3's at ff), and every settling time within 1 ns.
+At ss and 6 uA the swing settles slowly after its first overshoot (OUTI 225.0, 221.2 and
+220.9 mVpp in the windows of 10 periods that start 0.5, 1.0 and 1.5 us after the edge), so the
+three windows never held and that setting ran its whole length, as intended. The top of the
+range ends at 0.243 us, a fifth of its old length, and the other bottoms at three quarters.
+Run H took 17 minutes at tt and 20 at ss, and run H0 45 minutes at both; each shared the 8
+cores with five to eleven ngspice runs in all, so the wall times compare only roughly. The CPU
+of each phase in CI is in the next section.
+
+Run XH ran the changed deck at the four crossings on the view (run XS and XS2 ran the old deck
+on the full extraction):
+
+| Crossing | 6 uA: amplitude, settling, length | 60 uA: amplitude, settling, length | Runs XS and XS2 |
+|---|---|---|---|
+| ss, -40 C | 124.6 mVpp on OUTI, below 150, after the whole 2.100 us; the post script fails it | 170.37/181.55, 0.0868, 0.743 (the post script on this setting's record alone) | 124.7/130.7 and 171.1/182.4 mVpp |
+| ff, 125 C, 1.33 V | 214.17/212.92, 0.1467, 1.600 | 292.60/290.45, 0.0230, 0.243 | 214/213 and 292/290 mVpp, 0.147 and 0.023 us |
+| ss, low R and C | 267.34/284.81, 0.1915, 1.700 | 361.61/382.65, 0.0334, 0.243 | 267.3/284.8 and 361.5/382.6 mVpp, 0.192 and 0.033 us |
+| ff, high R and C | 186.95/194.21, 0.1751, 2.100 | 234.03/240.71, 0.0260, 0.271 | 187.0/194.3 and 234.0/240.7 mVpp, 0.175 and 0.026 us |
+
+Each crossing but the top at ss and -40 C gives the old deck's figures to 0.1 %. At ss and
+-40 C the bottom drifts as run XS found
+and runs its whole length, and reads the same 124.6 mVpp (`miss:taco:ss_cold_amplitude`). Its
+top still creeps there: OUTI reads 167.1, 168.4, 169.4, 169.9 and 170.3 mVpp in windows of 10
+periods from 0.36 to 0.72 us, rising 0.8 % a window and slowing to 0.2 %, which the hold takes
+as held at 0.743 us.
+Run XW ran that setting for its whole length (`--at startup_hold=0`, which never holds): it
+reads 171.13/182.43 mVpp and settles at 0.0868 us, so the early end reads the amplitude 0.45 %
+and 0.49 % low and the settling time the same. This is the error the hold allows by design, a
+drift of up to 0.25 % a window, and it bears on no row: the start-up rows judge the settling
+time and the 150 to 400 mVpp window, and the amplitude rows are judged on the tuning bench.
+
+Runs H, XH and XW were made with a first form of the hold whose `delete all`, which clears
+the stops, also cleared the deck's save list, so that every transient kept every node of the
+view. The figures do not depend on it: runs M and M2, the top setting at tt before and after
+the save list was restored before each transient, read the same 301.034/312.193 mVpp and
+0.0281958 us, at 1.14 against 0.70 GB and 411 against 367 CPU-s. The memory did matter: in
+run C10 the three start-up runs held 1.5 GB each beside the three OTA runs of 5.9 GB, and the
+OTA bench at ff was killed for memory. `tests/test_oscillator_decks.py` now requires a save
+after every `delete all` before the transient.
+
 ## Bench minutes
+
+Run C11, `.ci/run` on a clean clone of commit 602a258 with the start-up hold and the
+half-width fault's top point, ended green in 2195 s (36.6 min) on 8 cores, with 230.8 CPU-min
+by the test script's steps (signoff-taco 2155 s and 184.6 CPU-min, the view check 904 s and
+35.6 CPU-min). Run M's base-tree start-up run (10.5 CPU-min) shared its first 5 minutes, and
+the least available memory was 2.3 GB, with the three OTA runs at 5.9 GB each. Each ngspice
+process's CPU was sampled every 2 s from /proc, as in run C6:
+
+| Phase | Runs | CPU min (run C11) | Wall (run C11) | CPU min (run C6) |
+|---|---|---|---|---|
+| OTA and headroom benches | 6 | 45.4 | 15.7 to 16.2 and 9.0 to 9.6 min | 23.7 |
+| limiter and bias benches | 6 | 15.8 | 5.6 to 9.0 min after the headroom runs | 8.9 |
+| tuning, 5 points a corner, 26 cycles a point | 3 | 69.2 | 30.0 min | 45.4 |
+| start-up, two settings a corner, with the hold | 3 | 36.6 | 17.7 to 20.0 min | 64.6 |
+| faults: the half-width OTA1 (its top point at 3 corners on its own view), the spacing, the open limiter's LVS, the cut tail wall | 3 | 12.7 | 346 s, after the tuning runs | 41.0 |
+| view check, 4 runs | 4 | 34.9 | 13.8 min, from the end of the OTA runs | 20.7 |
+
+The same decks cost more CPU in this hour: the tuning bench, unchanged since run C6, took 1.52
+times its CPU, and the OTA and headroom runs 1.9 times. At the tuning bench's ratio the start-up bench costs
+0.37 of its CPU in run C6 and the half-width fault 0.20, about 24 and 8 CPU-min of run C6's
+hour. The critical path is now the tuning runs (30 min here, 19 min in run C6) and then the
+fault's three top points (6 min). The start-up runs end before the tuning runs and are off
+that path.
+
+With these two levers today's CI comes to about 143 CPU-min at run C6's rates, and the
+projection of the table below to about 640 CPU-min, still above section 9's 300. The tail
+unit of two fingers (0.6) and quad at 16 cycles an end (0.8) would bring it to about 340
+CPU-min. Section 9 measures the limiter's device count on the redesigned layout before the
+quad bench moves into CI, and the quad issue names the short form if the total stays above 300
+CPU-min.
+
+Runs C9 and C10 ran the first form of the hold (section "Start-up hold"). In run C9 the OTA
+bench at ss was killed for memory beside runs XW and H0's rerun at ff. In run C10, with nothing
+beside it, the OTA bench at ff was killed, since each start-up run held 1.5 GB. signoff's faults
+in run C9 were caught in 361 s, with 12.5 CPU-min for the half-width fault's three top points.
+
+### Run C6, before the hold
 
 Run C6, `.ci/run` on a clean clone of commit d7d940b, ended green in 2434 s (40.6 min) on 8
 cores; run C5, on commit e28712d with the same benches, in 2398 s, and run C7, on commit
@@ -602,7 +735,8 @@ signoff/pending). The levers, with what each gives:
   ICTRL_min, 16 and 20 cycles came within 0.023 and 0.010 degree of 36 (run V), so 16
   cycles would take about 0.8 of the quad's CPU;
 - the start-up bench, the critical path, from rest for 1 us plus 22 periods at each end,
-  where the rows ask only its settling and final amplitude.
+  where the rows ask only its settling and final amplitude (taken since, section "Start-up
+  hold"; run C11 above).
 
 Run Q's two samples at each corner met the 4 degrees at both ends: 0.887/0.200 and
 0.324/0.176 degree at tt (ICTRL_min/ICTRL_max), 0.776/0.059 and 0.440/0.362 at ss,
