@@ -81,7 +81,8 @@ foreach setting 1 2
         let least = (swing lt least) ? swing : least
         let back = back + 1
       end
-      let share = (largest - least)/largest
+      * 1 nV keeps an output with no swing at all from a division by zero
+      let share = (largest - least)/(largest + 1e-9)
       let spread = (share gt spread) ? share : spread
     end
     if spread <= hold

@@ -122,6 +122,8 @@ def test_startup_deck_settling(tmp_path):
 def test_startup_deck_never_starts(tmp_path):
     run = run_deck(ROOT / "benches" / "startup.sp", tmp_path, standin(amplitude="0"))
     assert run.returncode == 0, run.stderr[-2000:]
+    # signoff voids a run whose log holds an error, so a flat output must not divide by zero
+    assert "Error" not in run.stdout + run.stderr
     result = post("startup", tmp_path, run)
     assert result.returncode != 0
     assert "settle_us" not in result.stdout
