@@ -197,14 +197,15 @@ def test_startup_deck_hold_slides(tmp_path, before, after, windows):
             assert end == pytest.approx(whole(expected), rel=1e-3)
 
 
-# Just inside and just past the 0.5 %, falling and rising
-@pytest.mark.parametrize("rate", [-0.00225, 0.00225])
+# Just inside and just past the 0.5 % (0.9 and 1.1 times a drift of half of it a window),
+# falling and rising
+@pytest.mark.parametrize("rate", [-0.45 * HOLD, 0.45 * HOLD])
 def test_startup_deck_hold_just_inside(tmp_path, rate):
     for end, expected in zip(hold_run(tmp_path, drifting(rate)), EXPECTED):
         assert end == pytest.approx(first_check(expected), abs=1 / expected / 50)
 
 
-@pytest.mark.parametrize("rate", [-0.00275, 0.00275])
+@pytest.mark.parametrize("rate", [-0.55 * HOLD, 0.55 * HOLD])
 def test_startup_deck_hold_just_past(tmp_path, rate):
     for end, expected in zip(hold_run(tmp_path, drifting(rate)), EXPECTED):
         assert end == pytest.approx(whole(expected), rel=1e-3)
@@ -219,7 +220,7 @@ def test_startup_deck_slow_drift_runs_whole(tmp_path):
 # Either output drifting alone keeps the setting running.
 @pytest.mark.parametrize("drifts", ["outi", "outq"])
 def test_startup_deck_hold_needs_both_outputs(tmp_path, drifts):
-    steady, moving = "0.1", drifting(-0.00275)
+    steady, moving = "0.1", drifting(-0.55 * HOLD)
     amplitudes = (moving, steady) if drifts == "outi" else (steady, moving)
     for end, expected in zip(hold_run(tmp_path, *amplitudes), EXPECTED):
         assert end == pytest.approx(whole(expected), rel=1e-3)
