@@ -46,6 +46,7 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | C9 | `.ci/run` on a clean clone of commit 09dd1fd, the hold and the half-width fault's top point, with each ngspice process's CPU sampled from /proc every 2 s | beside runs XW and H0's rerun at ff; the OTA bench at ss was killed for memory, and the run was stopped after signoff's faults |
 | C10 | `.ci/run` on a clean clone of commit 09dd1fd, sampled as run C9, with each process's peak memory and the least available memory | nothing beside it; the OTA bench at ff was killed for memory with the start-up runs at 1.5 GB each, and the run was stopped |
 | C11 | `.ci/run` on a clean clone of commit 602a258, sampled as run C10 | run M's base-tree start-up run beside its first 5 minutes; 2195 s |
+| C12 | `.ci/run` on a clean clone of commit 6d83b3a, sampled as run C10 | nothing beside it; 2235 s |
 | M, M2 | `signoff sim signoff/taco.toml startup --samples 0 --corner tt --at startup_first=2 --at startup_limit=0.3u`, timed by `/usr/bin/time -v`, on commit 09dd1fd and with the save list restored | the top setting alone, 0.243 us held; two at a time |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
@@ -633,7 +634,10 @@ Run C11, `.ci/run` on a clean clone of commit 602a258 with the start-up hold and
 half-width fault's top point, ended green in 2195 s (36.6 min) on 8 cores, with 230.8 CPU-min
 by the test script's steps (signoff-taco 2155 s and 184.6 CPU-min, the view check 904 s and
 35.6 CPU-min). Run M's base-tree start-up run (10.5 CPU-min) shared its first 5 minutes, and
-the least available memory was 2.3 GB, with the three OTA runs at 5.9 GB each. Each ngspice
+the least available memory was 2.3 GB, with the three OTA runs at 5.9 GB each. Run C12, on
+commit 6d83b3a with nothing beside it, ended green in 2235 s (37.3 min; signoff-taco 2198 s
+and 191.1 CPU-min, faults 318 s), with the start-up bench's figures of run H to 0.02 % and the
+least available memory 2.8 GB. Each ngspice
 process's CPU was sampled every 2 s from /proc, as in run C6:
 
 | Phase | Runs | CPU min (run C11) | Wall (run C11) | CPU min (run C6) |
