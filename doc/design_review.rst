@@ -360,10 +360,10 @@ The grades are ours.
        outputs have held within 0.5 % over three windows of 10 periods (run H of doc/taco.md,
        section "Start-up hold"). Its figures at tt, ss and ff are unchanged to 0.03 %, the
        top of the range runs a fifth of its old length, and a slow drift still runs the
-       whole length (``tests/test_oscillator_decks.py``). The half-width fault runs the tuning bench's top
-       point alone (run FH). Run C11 of ``.ci/run`` on a clean clone ended green in 36.6
-       minutes, with 230.8 CPU-min in an hour that ran the unchanged tuning bench at 1.52
-       times run C6's CPU. The projection with quad, THD, supply step and phase noise is
+       whole length (``tests/test_oscillator_decks.py``). The half-width fault runs the
+       tuning bench's top point alone (run FH). Runs C11 and C12 of ``.ci/run`` on a clean
+       clone ended green in 36.6 and 37.3 minutes, C11 with 230.8 CPU-min in an hour that ran
+       the unchanged tuning bench at 1.52 times run C6's CPU. The projection with quad, THD, supply step and phase noise is
        still about 640 CPU-min at run C6's rates, and about 340 with the two-finger tail and
        16-cycle quad ends, so the budget stays open until the redesign and the quad bench.
    * - V4

@@ -241,8 +241,8 @@ deck stops the transient and takes each output's peak-to-peak swing over the las
 windows of 10 expected periods. If the three lie within 0.5 % of the largest for both outputs,
 the setting ends there; otherwise the transient resumes. A window's swing is its largest, so
 three windows span 20 periods of the envelope, and a lone overshoot cannot hold: the window
-that holds its peak swings wider than the window 10 periods away from it. The post script
-sees the same record as before over its last 20 cycles. A drift of 0.3 % a window or more
+that holds its peak swings wider than the window 10 periods away from it. The post script's
+last two windows of 10 cycles then lie where the swing has held. A drift of 0.3 % a window or more
 never holds, so a slow settling, such as the 1.3 % a window of the cold ss crossing (run XS),
 runs the whole length and is judged as before.
 
