@@ -1,9 +1,9 @@
 """Holds the simulation view against the full RC extraction at one point of a bench.
 
 Each argument is a run folder of `signoff sim` whose post script wrote its figures to
-post.log as "name = value" lines. The two runs must print the same figures in the same order,
+post.log, or whose command bench wrote them to command.log, as "name = value" lines. The two runs must print the same figures in the same order,
 and each pair must agree within the tolerance of its kind (architecture 6.1: frequency to
-0.1 %, phase to 0.05 degree, amplitude to 0.5 %, current to 1 %).
+0.1 %, phase to 0.05 degree, amplitude to 0.5 %, current to 1 %, and THD).
 """
 import argparse
 import re
@@ -23,6 +23,15 @@ TOLERANCES = {
     # One cycle at the bottom of the range at ss (f_expect_lo, 20 MHz, benches/taco_range.sp):
     # the settling time steps by whole cycles, as the last cycle outside the band moves.
     "settle_us": ("abs", 0.05),
+    # THD at 80 MHz (benches/thd.sp): HD2 follows the amplitude and HD3 its square, so the
+    # amplitude's 0.5 % allows about 1 % of HD3; 2 % of each harmonic figure leaves room for
+    # that and no more.
+    "hd2_pct": ("rel", 2e-2),
+    "hd3_pct": ("rel", 2e-2),
+    "thd_pct": ("rel", 2e-2),
+    "thd_f_mhz": ("rel", 1e-3),
+    "thd_ictrl_ua": ("rel", 1e-3),
+    "thd_search_steps": ("abs", 0.0),
 }
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -32,10 +41,11 @@ class Garbled(Exception):
 
 
 def figures(folder):
-    """[(name, value)] in print order from a run folder's post.log."""
-    path = Path(folder) / "post.log"
-    if not path.is_file():
-        raise Garbled(f"{path}: missing")
+    """[(name, value)] in print order from a run folder's post.log or command.log."""
+    logs = [Path(folder) / name for name in ("post.log", "command.log") if (Path(folder) / name).is_file()]
+    if len(logs) != 1:
+        raise Garbled(f"{folder}: {len(logs)} of post.log and command.log, expected exactly one")
+    path = logs[0]
     found = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():

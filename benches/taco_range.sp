@@ -34,3 +34,8 @@
 * between them and read dead; ending at 16 and 20, every end's phase error came within 0.023
 * and 0.010 degree of its figure after 36 cycles.
 .param quad_cycles=20
+* THD bench: the search trims ICTRL to 80 MHz within 0.5 % in at most three secant steps of log
+* f against log ICTRL, the first on the tuning bench's slope between its points at 19 and
+* 34 uA (0.77 at ss to 0.84 at ff, run C12 of doc/taco.md). Each run lasts 30 periods from a
+* kick of half 270 mVpp, so its last two windows of 10 cycles are both past the kick.
+.param thd_f_target=80meg thd_tolerance=0.005 thd_steps=3 thd_slope=0.8 thd_cycles=30 thd_kick=0.135
