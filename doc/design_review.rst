@@ -11,8 +11,8 @@ status below is that of release 1, closed with the pair generator, the guard rin
 mirror array, the MiM array and the layout rule script built, and of release 2 so far: the
 sizing study (equation (4), the OTA benches and the headroom study on schematics,
 doc/sizing.md), the OTA cells signed off on their extraction (doc/ota.md), and the limiter,
-the bias and cuarel_taco laid out and signed off, with the oscillator benches run on the full
-extraction outside CI (doc/taco.md).
+the bias and cuarel_taco laid out and signed off, with the tuning, start-up and THD benches
+and the limiter's describing function in CI (doc/taco.md, doc/limiter.md).
 No finding concerns the MiM array.
 
 A second round (Q1, Q2 and H1, at the end of the table) came from reading the plan and the
@@ -390,3 +390,104 @@ The grades are ours.
      - no change; the quad bench (``benches/quad.sp``) changes ICTRL by ``alter`` without
        reset, and its two mismatch samples at each corner read different phase errors at tt
        (0.887 and 0.324 degree at ICTRL_min, run Q), so the sample is drawn and held.
+
+Fourth round: amplitude control, distortion and the budget with every bench
+---------------------------------------------------------------------------
+
+A fourth round (D1 to D5) read the plan after its changes to sections 2, 4.4, 6.2, 6.4 and 9,
+with the oscillator's limits, configuration and pending list and the datasheets of the sizing
+study, the limiter and the oscillator, without simulation (Design review of the plan, fourth
+round). All five held when their figures were checked against those files. The grades are
+ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run and status
+   * - D1
+     - The first amplitude aim (170 to 230 mVpp) was not derived from the THD row: from 3.87 %
+       on OUTQ at 273.7 mVpp at ff, HD2 scaling as the amplitude and HD3 as its square give
+       3.0 % at 230 mVpp with no margin, on the better output, and a limiter that acts within
+       each cycle moves the ff bottom toward the 150 mVpp floor.
+     - high
+     - cuarel: architecture, section 4.4: the worse output at 80 MHz at or below 200 mVpp at
+       every corner, the ff bottom at or above 165 mVpp, the spread of the edges a target;
+       2 % at tt needs the OTAs' linearity.
+     - open; measured. The THD bench (``benches/thd.sp``, row thd_80mhz) runs in CI at tt, ss
+       and ff on the view and fails at every corner (run TH of doc/taco.md: OUTI 4.75, 5.54
+       and 4.66 %, OUTQ 3.50, 3.36 and 3.87 %), so ``taco:spec:thd_80mhz`` stays on
+       ``signoff/pending`` as the first recorded attempt. Run TH's tt figures, scaled as the
+       finding does, give OUTQ 3 % at about 246 mVpp and OUTI at 177 mVpp of fundamental, and
+       OUTI 2 % only at 122 mVpp, below the amplitude row's floor: the OTAs' linearity comes
+       first. The amplitude rows run at every point of the tuning bench in CI. The study's
+       attempts are the next issue.
+   * - D2
+     - The OTA-side levers have no room: a larger pair Vov at the same gm costs current, and
+       5.7 % more current took ota_headroom_high at ss from 9.5 to -1.1 mV (run N); the tail
+       lever spends the same margin; ota_damping and ota_phase leave the predistortion almost
+       nothing; laying out the limiter before the tail change draws it twice.
+     - high
+     - cuarel: architecture, sections 2 and 4.4: the study settles the OTA side first (which
+       lever gets the headroom, with headroom, damping and phase recomputed, and the cold ss
+       damping lever named), then sizes the limiter; one layout step draws the OTA changes,
+       the tails and the limiter.
+     - open, for the study. The decomposition of doc/taco.md ("Where the distortion comes
+       from", runs ER, ES and EC) names the OTA-side term it must act on: OTA1's second
+       harmonic, most of which comes from its input running 31 mV off balance, where OUTQ's
+       DC level holds OTA1's rectified current at zero (centred, OTA1's share of OUTI's HD2
+       falls from 5.04 to 1.42 points and OTA2's rises from 4.01 to 4.86 of OUTQ's).
+   * - D3
+     - limiter_df tested both ends at 1 to 150 MHz around VCM: ICTRL_min never runs above 25
+       MHz, ICTRL_max at ff runs at 177 MHz, and node 1 sits up to 17 mV above VCM, so one
+       side clips first, and the bench printed no DC or second-harmonic current to show it.
+     - medium
+     - cuarel: architecture, section 6.2: drive around node 1's DC level from the tuning
+       bench, at each end's own frequency per corner and at 1.25 times the ff top; print the
+       DC and second-harmonic currents.
+     - fixed. ``benches/limiter_df.sp`` drives the extracted limiter on the extracted bias
+       block about node 1's DC level from the tuning bench of run C12 at each corner and end
+       (2.2 to 8.5 mV above VCM), at 1 MHz, at each end's own frequency and at 1.25 times the
+       ff top, and ``analysis/limiter_df.py`` prints G, B, the DC and the second-harmonic
+       current. Its row limiter_df_speed runs in CI at tt, ss and ff and misses at every
+       corner and end (run DF2 of doc/limiter.md: G at 100 mV within 1.5 uS of zero at the
+       oscillator's frequencies against 110.6 to 794.9 uS at 1 MHz), listed as
+       ``taco:spec:limiter_df_speed``. ``tests/test_limiter_df.py`` covers a resistor, a
+       capacitor, a square-law current, each limit of the post script from both sides, garbled
+       and missing files, and the deck on stand-ins through ``benches/corner_run.tcl``; at tt
+       and 60 uA the bench's G lies within 0.34 % of the describing function of the DC sweep
+       (run DX). CI drives the row's 100 mV alone; the sweep of 25 to 150 mV (run DF1) costs
+       21 to 30 CPU-min a corner and runs outside CI.
+   * - D4
+     - A faster limiter with fewer devices breaks another row: fewer output fingers lower the
+       mirror ratio that sets limiter_slope (254 uS against 150 at ss and ICTRL_min allows
+       only down to about 1:9.5), and a standing current to keep the rectifying nodes near
+       conduction shows in limiter_leak and limiter_conductance, already at 204 to 387 nA and
+       5.4 to 15.3 uS at the hot ff crossing.
+     - medium
+     - cuarel: architecture, section 4.4: a speed budget in the study; every attempt judged on
+       limiter_df with slope, leak and conductance; the rectifying nodes' wiring first.
+     - open, for the study. limiter_df and its row now run in CI beside limiter_slope,
+       limiter_leak and limiter_conductance at tt, ss and ff, so each attempt is judged on all
+       four; the crossings stay in ``make crossings-taco``.
+   * - D5
+     - The CI projection left out what the changed plan adds: the THD bench at section 4.4's
+       counts, the limiter_df runs, a THD point in the view check and the open limiter's
+       amplitude_limit entry; the limiter's 424 of 1,260 transistors cap the device-count
+       lever at about a third.
+     - medium
+     - cuarel: architecture, section 9: these costed; each fault's tuning runs limited to the
+       points its row needs; the device-count lever measured on the first redesigned layout
+       before quad moves into CI; the short form named if still above 300 CPU-min; memory as
+       a bound on concurrency.
+     - open. The THD bench (three corners, one run each from the committed start currents),
+       limiter_df (100 mV alone, about 4 CPU-min a corner, run DF2 of doc/limiter.md) and the
+       THD point of the view check (the full extraction at ss, whose view side is signoff's
+       own THD run) now run in CI; their minutes stand in doc/taco.md, section "Bench
+       minutes". The half-width fault runs its top point alone (run FH). The open limiter's
+       amplitude_limit entry stays outside CI while the intact oscillator misses that row.
+       The device-count lever waits for the redesigned layout.

@@ -56,7 +56,13 @@ at one point of each bench (`analysis/viewcheck.py`), and `make taco-full` runs 
 on the full extraction. signoff's RC extraction of cuarel_taco is not the same netlist from
 run to run (85,404 to 85,431 resistors over three runs of one build, numbered differently),
 so the view and the full extraction of a check come from two extractions; their figures
-agree within the check's tolerances (`doc/taco.md`). The quad bench (`benches/quad.sp`,
+agree within the check's tolerances (`doc/taco.md`). The THD bench (`benches/thd.sp`, post
+script `analysis/thd.py`) trims ICTRL to 80 MHz by a secant search from a start current of
+each corner (`benches/thd_start.lib`) and takes the THD of each output from the spectrum of
+its last 10 cycles. It and the limiter's describing-function bench (`benches/limiter_df.sp`,
+`analysis/limiter_df.py`) need figures of their own corner, which a deck cannot see, so they
+run as signoff command benches through `benches/corner_run.tcl`, which writes each corner's
+deck with that corner's section of the bench's table. The quad bench (`benches/quad.sp`,
 `analysis/quad.py`) runs each mismatch sample at both ends of the range, outside CI
 (`analysis/quad.toml`). The oscillator's figures and datasheet are in `doc/taco.md`.
 
@@ -65,13 +71,13 @@ agree within the check's tolerances (`doc/taco.md`). The quad bench (`benches/qu
 | command | what it does |
 |---|---|
 | `make` | draws every swept instance and the OTAs, runs the layout rule script, `signoff run signoff/prims.toml` and `signoff run signoff/taco.toml` |
-| `make taco` | the simulation view, then `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, the limiter, the bias and cuarel_taco, the OTA, limiter and bias benches at tt, ss and ff on the extraction, the tuning and start-up benches on cuarel_taco's simulation view, and the pair spacing, cut tail wall, open limiter (LVS) and OTA1 half-width faults |
+| `make taco` | the simulation view, then `signoff run signoff/taco.toml`: DRC, LVS and extraction of the OTAs, the limiter, the bias and cuarel_taco, the OTA, limiter (DC curve and describing function) and bias benches at tt, ss and ff on the extraction, the tuning, start-up and THD benches on cuarel_taco's simulation view, and the pair spacing, cut tail wall, open limiter (LVS) and OTA1 half-width faults |
 | `make ota-report` | the OTA benches on the generated schematics, and tables of schematic against extraction from the last `make taco` |
 | `make crossings-taco` | the OTA, limiter and bias benches on the extraction once beyond the corners (outside CI) |
 | `make taco-view` | signoff's RC extraction of every cell of `signoff/taco.toml` (its pex check) and the simulation view of cuarel_taco from it, `build/view/cuarel_taco.spice` |
-| `make taco-osc` | the tuning and start-up benches of cuarel_taco on its simulation view at tt, ss and ff, without the rest of the sign-off |
-| `make view-check` | the view against the full RC extraction at the top tuning point and the start-up at ICTRL_min, at ss; reads the view of the last `make taco-view` |
-| `make taco-full` | the tuning and start-up benches on the full RC extraction (outside CI, before a release) |
+| `make taco-osc` | the tuning, start-up and THD benches of cuarel_taco on its simulation view at tt, ss and ff, without the rest of the sign-off |
+| `make view-check` | the view against the full RC extraction at the top tuning point, the start-up at ICTRL_min and the THD bench, at ss; reads the view of the last `make taco-view` |
+| `make taco-full` | the tuning, start-up and THD benches on the full RC extraction (outside CI, before a release) |
 | `make taco-osc-faults` | the planted faults that the oscillator rows do not catch today, the open limiter against the amplitude rows (`analysis/oscillator.toml`, outside CI) |
 | `make taco-quad-sample`, `make taco-quad` | the quad bench at tt, ss and ff for two mismatch samples, or for the row's 30 (outside CI) |
 | `signoff sim analysis/crossings_oscillator.toml BENCH --samples 0 --corner NAME` | the oscillator's tuning or start-up bench on the simulation view at one corner beyond the specification (outside CI; `-D taco_view=` for the full extraction) |
@@ -84,7 +90,8 @@ agree within the check's tolerances (`doc/taco.md`). The quad bench (`benches/qu
 | `make crossings` | runs the pair, mirror and MiM benches once beyond the corners (outside CI) |
 | `make crossings-study` | runs the sizing study's benches once beyond the corners (outside CI) |
 | `make pictures` | draws the datasheet pictures in `doc/img` from the built GDS |
-| `bash .ci/run` | what CI runs: installs the Python packages, runs `make test`, prints `signoff/pending` |
+| `make venv` | the project's Python packages in `build/venv` (every target that needs them makes it first) |
+| `bash .ci/run` | what CI runs: checks the tools, runs `make venv` and `make test`, prints `signoff/pending` |
 
 Generated files carry their generator in their first line. `cells/*.spice` come from
 `cuarel::pair::spice`, `cuarel::mirror::spice`, `cuarel::mim::spice`,
@@ -104,9 +111,12 @@ failed is listed in `signoff/pending`.
 
 Python is used for hand analysis, the layout rule script, the benches' post scripts and
 tests, with the standard library, numpy, matplotlib (datasheet plots) and KLayout's `klayout.db`
-module. `.ci/run` installs pytest, klayout 0.30.12, numpy 2.4.6 and matplotlib 3.11.2 from
-PyPI into `build/venv`. Every package the project uses is served by the
-machine's registries, so none was replaced.
+module. `make venv`, which every target that runs Python asks for first, installs pytest,
+klayout 0.30.12, numpy 2.4.6 and matplotlib 3.11.2 from PyPI into `build/venv`, and the
+Makefile puts that venv first on PATH for every recipe, so signoff's post scripts run on it
+too. `make` and `make test` therefore work from a fresh clone with no Python packages
+installed. Every package the project uses is served by the machine's registries, so none was
+replaced.
 
 `.spiceinit` sets `ngbehavior=hsa`, which the kit's combined models need, and runs ngspice
 on one thread. `signoff/taco.toml` selects ngspice's KLU solver, which finds the operating

@@ -8,7 +8,7 @@ bias block turns ICTRL into the tails' bias NB and makes VCM. The cell is laid o
 the primitives of release 1 and the OTA cells of doc/ota.md, and is signed off on its RC
 extraction.
 
-The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff 1.6c and ngspice 45:
+The figures come from these runs, made on 2026-12-24 to 2026-12-26 with signoff 1.6c and ngspice 45:
 
 | Run | Command | Conditions |
 |---|---|---|
@@ -48,6 +48,13 @@ The figures come from these runs, made on 2026-12-24 and 2026-12-25 with signoff
 | C11 | `.ci/run` on a clean clone of commit 602a258, sampled as run C10 | run M's base-tree start-up run beside its first 5 minutes; 2195 s |
 | C12 | `.ci/run` on a clean clone of commit 6d83b3a, sampled as run C10 | nothing beside it; 2235 s |
 | M, M2 | `signoff sim signoff/taco.toml startup --samples 0 --corner tt --at startup_first=2 --at startup_limit=0.3u`, timed by `/usr/bin/time -v`, on commit 09dd1fd and with the save list restored | the top setting alone, 0.243 us held; two at a time |
+| TH | `signoff sim signoff/taco.toml thd --samples 0 --corner CORNER`, with the start currents of 26.7, 32.3 and 22.7 uA at tt, ss and ff | the THD bench on the view, before the start currents at ss and ff were moved; beside runs THF, TO and ER and the limiter's bench runs |
+| TH2 | the command of run TH at ss and ff with the committed start currents (32.25 and 22.58 uA) | beside runs TO, ER and ES |
+| THF | the command of run TH at ss with `-D taco_view=build/view/pex/netlists/cuarel_taco.spice` | the THD bench on the full RC extraction that the view was reduced from |
+| TO | the command of run TH at tt in a copy of the tree with `tests/faults/limiter_open.patch` applied and built by `make views cells taco-view` | the oscillator with the limiter's input open in the top cell, on its own view |
+| ER | `analysis/distortion/currents.sh build/thd_tt/spec/thd/tt record` | each element of the oscillator's nodes on the node waveforms of run TH at tt, with the cells of signoff's extraction each reduced as the view is |
+| ES | `analysis/distortion/currents.sh build/thd_tt/spec/thd/tt sines` | the same elements on pure sines of that record's fundamentals and DC levels |
+| EC | the deck of run ES with both nodes' DC levels moved to VCM (0.8077 V) | the same sines, centred |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
 | L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
@@ -362,6 +369,114 @@ fourth point window for window, and settles at 276.3/289.2 mVpp and 82.75 MHz fr
 and the tests' decks do; run S's figures are void. Runs P and D were also made on copied
 decks, and whether each carried a `.spiceinit` is not recorded, so their figures may be off
 by as much; run F checks the faults of run P through signoff.
+
+## THD at 80 MHz
+
+`benches/thd.sp` trims ICTRL so that the oscillator runs at 80 MHz within 0.5 % and then takes
+the spectrum of each output. Each run of the deck starts from the .ic at VCM, kicks OUTI by
+135 mV (half of 270 mVpp) as the tuning bench does, and lasts 30 periods of 80 MHz at a step
+of T/200. The deck measures OUTI's frequency from its rising crossings over the last 12
+periods; outside the tolerance it sets the next run's ICTRL by a secant step of log f against
+log ICTRL, the first step on a slope of 0.8 (the tuning bench gives 0.77 at ss to 0.84 at ff
+between its points at 19 and 34 uA), and it stops after three steps. `analysis/thd.py` reads
+the last run, takes each output's last 10 whole cycles between its own rising crossings,
+samples them at 200 points a cycle and prints the amplitude, HD2, HD3 and THD (harmonics 2 to
+9) of each output, then the trimmed frequency, ICTRL and the count of search steps. A run whose
+frequency lies outside 80 MHz +-0.5 %, whose last two windows differ by more than 2 %, or that
+does not oscillate prints 100 % for both outputs, so the row fails it. A window that is not a
+whole number of cycles is refused.
+
+Each corner starts from a current committed in `benches/thd_start.lib`, so a run needs no
+search step while the design stands. A deck sees its corner only through the models, so the
+bench is a signoff command bench: `benches/corner_run.tcl` writes each corner's deck from
+signoff's header and netlist, that corner's section of the table and the deck, runs ngspice,
+fails on a log line beginning with "Error" as signoff does for its own decks, and runs the post
+script. A corner the table lacks fails.
+
+| Corner | Run | ICTRL (uA) | f (MHz) | OUTI mVpp | OUTI THD, HD2, HD3 (%) | OUTQ mVpp | OUTQ THD, HD2, HD3 (%) |
+|---|---|---|---|---|---|---|---|
+| tt | TH | 26.7 | 80.030 | 266.9 | 4.75, 4.11, 2.35 | 280.0 | 3.50, 2.42, 2.53 |
+| ss | TH | 32.3 | 80.094 | 273.4 | 5.54, 5.03, 2.29 | 286.1 | 3.36, 2.37, 2.37 |
+| ff | TH | 22.7 | 80.347 | 260.4 | 4.66, 4.02, 2.32 | 273.8 | 3.87, 2.81, 2.65 |
+| ss | TH2 | 32.25 | 79.999 | 273.2 | 5.53, 5.02, 2.29 | 286.0 | 3.36, 2.37, 2.37 |
+| ff | TH2 | 22.58 | 79.989 | 260.2 | 4.65, 4.00, 2.33 | 273.6 | 3.88, 2.82, 2.65 |
+| ss, full extraction | THF | 32.3 | 80.075 | 273.3 | 5.54, 5.03, 2.29 | 286.2 | 3.36, 2.37, 2.37 |
+
+Row thd_80mhz (at most 3 % on each output) fails at every corner on both outputs, as the
+review measured. At tt run TH reproduces the review's table of the fifth round (50 cycles, FFT
+of the last 10 and 20) to 0.2 mVpp and 0.01 point of THD, HD2 and HD3 on both outputs, at 30
+cycles. The full extraction at ss agrees with the view to 0.025 % in frequency, 0.011 % in
+amplitude and 0.03 % in each harmonic figure; `make view-check` holds the two to 0.1 % in
+frequency and 2 % in each harmonic figure in CI. Run TH took 6.7 CPU-min at tt alone and 11.3
+and 12.2 at ss and ff beside four other runs; runs TH2 took 11.9 and 7.8. The start currents
+of ss and ff are one step along each corner's slope from run TH's, and run TH2 lands within
+0.02 % of 80 MHz with them.
+
+### Where the distortion comes from
+
+OUTQ is OTA2's current integrated on C2, so its harmonics are those of OTA2's current divided
+by their order. OUTI is OTA1's current on C1, with OTA4, the limiter and the park switches on
+the same node. Runs ER and ES measure each element's current into its node at tt with OUTI and
+OUTQ driven, in ER by run TH's own record at 80.03 MHz and in ES by pure sines of its
+fundamentals (259.5 and 272.5 mVpp) and DC levels (OUTI 0.8160 V, OUTQ 0.7769 V, VCM 0.8077
+V). A current harmonic of order k gives a voltage harmonic k times smaller against the
+fundamental, so each element's share of a node's HD2 is its second-harmonic current over
+twice the node's fundamental current. In run ER an element driven by the other node is split
+into what its fundamental gain passes on of that node's harmonics and the rest, its own.
+Shares are in percent of the node's fundamental, taken along the node's total, so that they
+add up:
+
+| Element | ER: HD2 | ER: HD3 | ES: HD2 | ES: HD3 |
+|---|---|---|---|---|
+| OTA1, own | +5.11 | +3.69 | +5.04 | +3.52 |
+| OTA1, passed on from OUTQ | -0.57 | -0.88 | 0 | 0 |
+| OTA4 | +0.04 | -0.05 | +0.09 | -0.03 |
+| limiter | -0.62 | -0.36 | -0.39 | -0.25 |
+| park switches | -0.00 | -0.00 | +0.00 | -0.00 |
+| OUTI, sum of the currents | 3.95 | 2.40 | 4.74 | 3.24 |
+| OUTI, its own record (run TH) | 4.11 | 2.34 | | |
+| OTA2, own | +3.68 | +3.30 | +4.01 | +3.45 |
+| OTA2, passed on from OUTI | -0.71 | -0.78 | 0 | 0 |
+| OUTQ, sum of the currents | 2.97 | 2.52 | 4.01 | 3.45 |
+| OUTQ, its own record (run TH) | 2.42 | 2.53 | | |
+
+The sums of run ER come within 0.16 point of OUTI's own HD2 and HD3 and of OUTQ's HD3; OUTQ's
+HD2 sum is 0.55 point high, which the top cell's wiring on node 2, absent from these cells,
+may carry. OTA2's output current at the measured amplitude carries HD2 5.93 % and HD3 7.56 %
+of its fundamental on the oscillator's waveforms (run ER), and 8.00 % and 10.34 % on the pure
+sines (run ES): what OUTI passes on cancels part of OTA2's own harmonics, and the same holds
+for OTA1 on OUTQ.
+
+OUTI's extra HD2 comes from OTA1. Its own second harmonic is 5.04 points of OUTI against
+OTA2's 4.01 of OUTQ on the same sines, although its input swings only 5 % more (272.5 against
+259.5 mVpp). The limiter lowers OUTI's HD2 by 0.4 to 0.6 point, OTA4 adds under 0.1 and the
+park switches nothing. With the limiter's input open (run TO, 24.75 uA at 79.97 MHz, since the
+open also takes the limiter's capacitance off node 1), OUTI reads 242.7 mVpp and 3.88 % THD
+(HD2 3.18 %, HD3 2.22 %) and OUTQ 247.4 mVpp and 2.99 % (HD2 1.94 %, HD3 2.27 %): OUTI still
+carries 1.24 points more HD2 than OUTQ, so the limiter is not its source. The cause is the DC
+level of OTA1's input. OUTQ sits 30.8 mV below VCM and OUTI 8.3 mV above it, so OTA1's pair
+runs 31 mV off balance and OTA2's 8 mV. Run EC drives the same sines centred on VCM: OTA1's
+own HD2 falls from 5.04 to 1.42 points of OUTI (its HD3 stays at 3.80), OTA2's rises from 4.01
+to 4.86 points of OUTQ, and the limiter's share turns from -0.39 to +0.69 point. The offsets
+are set by the nodes' DC balance. Centred, OTA1 would pull 11.6 uA of DC out of node 1 and OTA2
+6.6 uA out of node 2, the rectified part of their large-signal currents. The oscillator
+settles where each OTA's DC output current is near zero (3.1 and -1.2 uA on run ER's
+waveforms, beside -1.0 uA of the limiter and -0.2 uA of OTA4), so OUTQ sits 31 mV low to hold
+OTA1's current at zero, and that offset adds OTA1's extra second harmonic. OTA1's output leads
+its input by 90 degrees and OTA2's lags, so the output swing acting on each output device
+may give the two OTAs second harmonics of opposite sense. That would explain why the two
+rectify differently; the study can test it by holding each output at its DC level.
+
+The amplitude is what sets both outputs' THD. Without the limiter, trimmed at 7 % less
+ICTRL, OUTI and OUTQ fall by 24 and 33 mVpp and their THD by 0.87 and 0.51 point. The limiter
+in place lowers neither the amplitude nor the distortion, since it acts late
+(`miss:limiter:late`), and at
+80 MHz the OTAs' compression sets the amplitude at 260 to 286 mVpp. If HD2 scales as the
+amplitude and HD3 as its square, run TH's tt figures give OUTQ 3 % THD at about 246 mVpp of
+fundamental and 2 % at 184, and OUTI 3 % at 177 and 2 % at 122 mVpp, below the amplitude row's
+150. Lowering the amplitude alone therefore leaves OUTI short of 2 %, and OTA1's second
+harmonic is the first lever on the OTA side. The amplitude-control study takes it from here
+(cuarel: architecture, section 4.4).
 
 ## Planted faults
 
