@@ -93,19 +93,17 @@ taco-full: views venv
 # since the top point misses amplitude_limit and the THD bench thd_80mhz on both
 # (signoff/pending); a run that fails to write its figures fails the comparison. It reads the
 # view of the last `make taco-view` and does not make it again, as the test script runs it
-# beside signoff's run on that view. THD_VIEW names a THD run at ss that signoff makes on the
-# same view, which then stands for the view's side (the test script's, to spare a run of about
-# 10 CPU-min); the check waits for its figures, 360 times 10 s at most.
+# beside signoff's run on that view. CHECK_BENCHES chooses the benches; the test script leaves
+# out the THD point, whose full extraction costs about 19 CPU-min (doc/taco.md, Bench minutes).
 CHECK := build/viewcheck
 SOURCE := build/view/pex/netlists/cuarel_taco.spice
 CHECK_AT_tuning := --at tuning_first=5 --at tuning_last=5
 CHECK_AT_startup := --at startup_first=1 --at startup_last=1
-THD_VIEW ?=
+CHECK_BENCHES ?= tuning startup thd
 view-check: venv
 	rm -rf $(CHECK)
-	for bench in tuning startup thd; do \
+	for bench in $(CHECK_BENCHES); do \
 		for netlist in view full; do \
-			[ "$$bench.$$netlist" = thd.view ] && [ -n "$(THD_VIEW)" ] && continue; \
 			flags="$$( [ $$netlist = full ] && echo '-D taco_view=$(SOURCE)' )"; \
 			case $$bench in tuning) at="$(CHECK_AT_tuning)" ;; startup) at="$(CHECK_AT_startup)" ;; *) at= ;; esac; \
 			signoff sim signoff/taco.toml $$bench --corner ss --samples 0 $$at -j 1 $$flags \
@@ -113,16 +111,7 @@ view-check: venv
 		done; \
 	done; \
 	wait
-	if [ -n "$(THD_VIEW)" ]; then \
-		tries=0; \
-		until grep -qs '^thd_search_steps = ' $(THD_VIEW)/command.log; do \
-			tries=$$((tries + 1)); \
-			[ $$tries -le 360 ] || { echo "view-check: no figures in $(THD_VIEW)/command.log"; exit 1; }; \
-			sleep 10; \
-		done; \
-		mkdir -p $(CHECK)/thd.view/spec/thd && ln -s $(abspath $(THD_VIEW)) $(CHECK)/thd.view/spec/thd/ss; \
-	fi
-	status=0; for bench in tuning startup thd; do \
+	status=0; for bench in $(CHECK_BENCHES); do \
 		$(PYTHON) -m analysis.viewcheck $(CHECK)/$$bench.view/spec/$$bench/ss* \
 			$(CHECK)/$$bench.full/spec/$$bench/ss* || status=1; \
 	done; \

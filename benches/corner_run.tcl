@@ -58,11 +58,12 @@ close $channel
 file copy -force [file join $root .spiceinit] [file join $folder .spiceinit]
 
 # SIMULATION
-# ngspice's exit status does not show every failure, so a log line beginning with "Error"
-# fails the run as it voids one of signoff's own deck runs.
+# ngspice runs at a lower priority, so that signoff's tuning runs, the longest path of its run,
+# keep the cores it shares with these benches. Its exit status does not show every failure, so
+# a log line beginning with "Error" fails the run as it voids one of signoff's own deck runs.
 set log [file join $folder run.log]
 cd $folder
-set status [catch {exec ngspice -b run.sp >& $log} message]
+set status [catch {exec nice -n 10 ngspice -b run.sp >& $log} message]
 cd $root
 if {$status} {
     fail "ngspice failed at $corner (see $log): [lindex [split $message \n] 0]"

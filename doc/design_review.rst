@@ -484,10 +484,10 @@ ours.
        points its row needs; the device-count lever measured on the first redesigned layout
        before quad moves into CI; the short form named if still above 300 CPU-min; memory as
        a bound on concurrency.
-     - open. The THD bench (three corners, one run each from the committed start currents),
-       limiter_df (100 mV alone, about 4 CPU-min a corner, run DF2 of doc/limiter.md) and the
-       THD point of the view check (the full extraction at ss, whose view side is signoff's
-       own THD run) now run in CI; their minutes stand in doc/taco.md, section "Bench
-       minutes". The half-width fault runs its top point alone (run FH). The open limiter's
+     - open. The THD bench (three corners, one run each from the committed start currents)
+       and limiter_df (100 mV alone, about 4 CPU-min a corner, run DF2 of doc/limiter.md) run
+       in CI at a lower priority than signoff's tuning runs; the THD point of the view check
+       (about 19 CPU-min on the full extraction, run C13) runs outside CI in ``make
+       view-check``. Their minutes stand in doc/taco.md, section "Bench minutes". The half-width fault runs its top point alone (run FH). The open limiter's
        amplitude_limit entry stays outside CI while the intact oscillator misses that row.
        The device-count lever waits for the redesigned layout.

@@ -58,7 +58,7 @@ step rules make --no-print-directory rules
 step signoff-prims signoff run signoff/prims.toml
 step mim-value make --no-print-directory mim-value PYTHON="${PYTHON:-python3}"
 step study make --no-print-directory study PYTHON="${PYTHON:-python3}"
-# The view check's five ngspice runs take about 0.75 GB each. They start once taco's OTA and
+# The view check's four ngspice runs take about 0.75 GB each. They start once taco's OTA and
 # headroom runs have written their figures, or its sign-off has ended: each OTA run holds up to
 # 6 GB, and beside them the check's runs were killed for memory (run C4 of doc/taco.md). They
 # yield the cores to taco's tuning runs, the longest path, and run in those that the
@@ -67,10 +67,10 @@ until [ $taco -eq 0 ] || [ -f build/steps/signoff-taco ] || \
       [ "$(ls build/signoff/taco/spec/ota/*/post.log build/signoff/taco/spec/headroom/*/post.log 2>/dev/null | wc -l)" -ge 6 ]; do
     sleep 10
 done
-# Its THD point reads signoff's own THD run at ss for the view's side.
-thd_view=
-[ $taco -eq 0 ] || thd_view=build/signoff/taco/spec/thd/ss
-step view-check nice -n 19 make --no-print-directory view-check PYTHON="${PYTHON:-python3}" THD_VIEW=$thd_view
+# The check leaves out its THD point here, whose full extraction costs about 19 CPU-min;
+# `make view-check` runs it outside CI.
+step view-check nice -n 19 make --no-print-directory view-check PYTHON="${PYTHON:-python3}" \
+    CHECK_BENCHES="tuning startup"
 wait
 for name in signoff-taco; do
     [ -f "build/steps/$name.log" ] && cat "build/steps/$name.log"

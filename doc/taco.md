@@ -406,8 +406,9 @@ Row thd_80mhz (at most 3 % on each output) fails at every corner on both outputs
 review measured. At tt run TH reproduces the review's table of the fifth round (50 cycles, FFT
 of the last 10 and 20) to 0.2 mVpp and 0.01 point of THD, HD2 and HD3 on both outputs, at 30
 cycles. The full extraction at ss agrees with the view to 0.025 % in frequency, 0.011 % in
-amplitude and 0.03 % in each harmonic figure; `make view-check` holds the two to 0.1 % in
-frequency and 2 % in each harmonic figure in CI. Run TH took 6.7 CPU-min at tt alone and 11.3
+amplitude and 0.03 % in each harmonic figure. `make view-check` holds the two to 0.1 % in
+frequency and 2 % in each harmonic figure; CI leaves that point out, since the full
+extraction's run costs about 19 CPU-min (section "Bench minutes"). Run TH took 6.7 CPU-min at tt alone and 11.3
 and 12.2 at ss and ff beside four other runs; runs TH2 took 11.9 and 7.8. The start currents
 of ss and ff are one step along each corner's slope from run TH's, and run TH2 lands within
 0.02 % of 80 MHz with them.
