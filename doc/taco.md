@@ -55,6 +55,8 @@ The figures come from these runs, made on 2026-12-24 to 2026-12-26 with signoff 
 | ER | `analysis/distortion/currents.sh build/thd_tt/spec/thd/tt record` | each element of the oscillator's nodes on the node waveforms of run TH at tt, with the cells of signoff's extraction each reduced as the view is |
 | ES | `analysis/distortion/currents.sh build/thd_tt/spec/thd/tt sines` | the same elements on pure sines of that record's fundamentals and DC levels |
 | EC | the deck of run ES with both nodes' DC levels moved to VCM (0.8077 V) | the same sines, centred |
+| C13 | `.ci/run` on a clean clone of commit 5a47454, sampled as run C10 | the THD and limiter_df benches in signoff's run and the THD point in the view check, nothing beside it; 3075 s |
+| C14 | `.ci/run` on a clean clone of commit 64a8d69, sampled as run C10 | as run C13, with the corner benches' ngspice at nice 10 and the view check's THD point left out; 2669 s |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
 | L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
@@ -745,6 +747,42 @@ OTA bench at ff was killed for memory. `tests/test_oscillator_decks.py` now requ
 after every `delete all` before the transient.
 
 ## Bench minutes
+
+The THD bench and limiter_df joined signoff's run in runs C13 and C14 (`.ci/run` on clean
+clones, nothing beside them). Run C13 also held the THD point of the view check and ended
+green in 3075 s (51.3 min), over the 45 minutes: the full extraction's THD run at ss took
+21.3 CPU-min and ended last, 51 minutes in. Run C14 leaves that point to `make view-check`
+outside CI and runs the corner benches' ngspice at nice 10, so that the tuning runs keep their
+cores. It ended green in 2669 s (44.5 min), signoff-taco 2623 s and 269.0 CPU-min, the view
+check 1268 s and 37.1 CPU-min, 31 s inside the 45 minutes. Each ngspice process's CPU, sampled
+every 5 s from /proc:
+
+| Phase | Runs | CPU min (run C14) | Wall (run C14) | CPU min (run C13) |
+|---|---|---|---|---|
+| OTA and headroom benches | 6 | 50.2 | OTA to 919 s, headroom 892 to 1378 s | 49.9 |
+| limiter and bias benches | 6 | 17.8 | 1145 to 1674 s | 16.6 |
+| limiter_df, 100 mV, 1 MHz and each end's frequency | 3 | 15.2 | 1350 to 1980 s | 14.7 |
+| tuning, 5 points a corner, 26 cycles a point | 3 | 80.5 | 61 to 2064 s | 77.9 |
+| start-up, two settings a corner, with the hold | 3 | 45.5 | 61 to 1344 s | 40.0 |
+| THD, one run a corner from the committed start currents | 3 | 36.2 | 61 to 2273 s | 36.4 |
+| faults: the half-width OTA1's top point at 3 corners on its own view, and the rest | 3 | 16.8 | 2314 to 2670 s | 15.5 |
+| view check, tuning and start-up on the view and the full extraction | 4 | 36.1 | 1550 to 2650 s | 36.8 |
+| view check, THD on the full extraction at ss | 1 | outside CI | | 21.3 |
+
+The THD runs, at nice 10, ran mostly after the start-up runs and ended 3.5 minutes after the
+tuning runs. signoff starts the faults only when every bench has ended, so the THD runs and
+then the faults set the critical path, and signoff's run took 80 s longer than in run C13,
+where the THD runs ended 14 minutes before the tuning runs. The time gained in run C14 is the
+view check's THD point; a milder nice, which would end the THD runs just before the tuning
+runs, is not measured yet. The THD bench's 36 CPU-min are three times section 9's
+10 a corner for its window, since each of its runs is 30 periods at T/200 on a view that costs
+about 1 CPU-s a simulated ns (6.7 CPU-min alone at tt, run TH). Shorter runs do not hold at
+ss: cut at 26 periods run TH2's record reads 5.47 % and 80.12 MHz against 5.53 % and 80.00
+MHz, and at 24 the last two windows differ by 2.5 %. CI now stands at about 320 CPU-min,
+beyond section 9's 300, and at 44.5 minutes. The least available memory was 0.90 GB in run
+C14 and 1.14 GB in run C13, against 2.8 GB in run C12: the three THD runs hold 0.7 GB each
+and start with the three OTA runs of 5.5 to 5.8 GB. The levers of section 9 (the tail unit of
+two fingers, the limiter's device count) come with the redesigned layout.
 
 Run C11, `.ci/run` on a clean clone of commit 602a258 with the start-up hold and the
 half-width fault's top point, ended green in 2195 s (36.6 min) on 8 cores, with 230.8 CPU-min
