@@ -3,8 +3,8 @@
 #   analysis/distortion/currents.sh THD_RUN_FOLDER record|sines [NETLIST_FOLDER]
 # THD_RUN_FOLDER is one corner's folder of the thd bench (signoff sim signoff/taco.toml thd).
 # The cells are signoff's RC extraction that the last `make taco-view` made, each reduced by
-# analysis/view.py as cuarel_taco's view is: on the full extraction the three OTAs run about
-# 25 times slower.
+# analysis/view.py as cuarel_taco's view is: on the full extraction the deck ran about 2.5
+# times slower.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 run=$(cd "$1" && pwd)

@@ -52,7 +52,7 @@ The figures come from these runs, made on 2026-12-24 to 2026-12-26 with signoff 
 | TH2 | the command of run TH at ss and ff with the committed start currents (32.25 and 22.58 uA) | beside runs TO, ER and ES |
 | THF | the command of run TH at ss with `-D taco_view=build/view/pex/netlists/cuarel_taco.spice` | the THD bench on the full RC extraction that the view was reduced from |
 | TO | the command of run TH at tt in a copy of the tree with `tests/faults/limiter_open.patch` applied and built by `make views cells taco-view` | the oscillator with the limiter's input open in the top cell, on its own view |
-| ER | `analysis/distortion/currents.sh build/thd_tt/spec/thd/tt record` | each element of the oscillator's nodes on the node waveforms of run TH at tt, with the cells of signoff's extraction each reduced as the view is |
+| ER | `analysis/distortion/currents.sh build/thd_tt/spec/thd/tt record`, run before the script took its drive argument, with the same deck | each element of the oscillator's nodes on the node waveforms of run TH at tt, with the cells of signoff's extraction each reduced as the view is |
 | ES | `analysis/distortion/currents.sh build/thd_tt/spec/thd/tt sines` | the same elements on pure sines of that record's fundamentals and DC levels |
 | EC | the deck of run ES with both nodes' DC levels moved to VCM (0.8077 V) | the same sines, centred |
 | C13 | `.ci/run` on a clean clone of commit 5a47454, sampled as run C10 | the THD and limiter_df benches in signoff's run and the THD point in the view check, nothing beside it; 3075 s |
