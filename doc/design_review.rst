@@ -366,8 +366,8 @@ The grades are ours.
        the unchanged tuning bench at 1.52 times run C6's CPU. The projection with quad, THD, supply step and phase noise is
        still about 640 CPU-min at run C6's rates, and about 340 with the two-finger tail and
        16-cycle quad ends, so the budget stays open until the redesign and the quad bench.
-       With the THD bench and limiter_df in CI, run C14 ended in 44.5 minutes at about 320
-       CPU-min, with the view check's THD point outside CI.
+       With the THD bench and limiter_df in CI, runs C14 and C15 ended in 44.5 and 49.8
+       minutes at about 320 CPU-min, with the view check's THD point outside CI.
    * - V4
      - The ring rule cannot judge a block: OTA1's eight tail rows share their ptap walls, so
        "one hole holding every device" fails the intact OTA, and "every device in some hole"
@@ -490,8 +490,8 @@ ours.
        and limiter_df (100 mV alone, about 4 CPU-min a corner, run DF2 of doc/limiter.md) run
        in CI at a lower priority than signoff's tuning runs; the THD point of the view check
        (21.3 CPU-min on the full extraction in run C13) runs outside CI in ``make
-       view-check``. Run C14 of ``.ci/run`` ended green in 44.5 minutes at about 320 CPU-min,
-       beyond section 9's 300; the minutes of each phase stand in doc/taco.md, section "Bench
+       view-check``. Runs C14 and C15 of ``.ci/run`` ended green in 44.5 and 49.8 minutes at
+       about 320 CPU-min, beyond section 9's 300; the minutes of each phase stand in doc/taco.md, section "Bench
        minutes". The half-width fault runs its top point alone (run FH). The open limiter's
        amplitude_limit entry stays outside CI while the intact oscillator misses that row.
        The device-count lever waits for the redesigned layout.

@@ -57,6 +57,7 @@ The figures come from these runs, made on 2026-12-24 to 2026-12-26 with signoff 
 | EC | the deck of run ES with both nodes' DC levels moved to VCM (0.8077 V) | the same sines, centred |
 | C13 | `.ci/run` on a clean clone of commit 5a47454, sampled as run C10 | the THD and limiter_df benches in signoff's run and the THD point in the view check, nothing beside it; 3075 s |
 | C14 | `.ci/run` on a clean clone of commit 64a8d69, sampled as run C10 | as run C13, with the corner benches' ngspice at nice 10 and the view check's THD point left out; 2669 s |
+| C15 | `.ci/run` on a clean clone of commit 3393160, sampled as run C10 | the code of run C14 with its documents, nothing beside it; 2990 s |
 | Q | `signoff sim analysis/quad.toml quad --samples 2 -j 3` on commit bdd8c47 with quad_cycles at 20, as committed in 8583cdb (its records end at 20 periods of 140 MHz) | the quad bench for two mismatch samples at tt, ss and ff, three runs at a time beside run C3 |
 | G2 | `signoff run analysis/oscillator.toml --only faults -j 12` on commit 3425282 | every planted fault of `signoff/taco.toml` and `analysis/oscillator.toml`, each on the view built from its own patched copy, two corners at a time; stopped when signoff began its clean run, so signoff's verdict line is not recorded and each fault's own report is read |
 | L | `signoff sim signoff/taco.toml ota --schematic --samples 0`, and the tuning bench's top point on the schematics at tt and ss, in two copies of commit 3425282: one as committed, one whose cell schematics have every four 0.42 um nfet_01v8_lvt fingers on the same terminals merged into one finger of 1.68 um (the OTA tails, OTA4's tail, the bias diode, the limiter's rows, the dummies) and whose bias stand-in is 64 fingers of 1.68 um | the one-finger tail unit of cuarel: architecture, section 9, on the schematics only; beside run C4 |
@@ -754,8 +755,12 @@ green in 3075 s (51.3 min), over the 45 minutes: the full extraction's THD run a
 21.3 CPU-min and ended last, 51 minutes in. Run C14 leaves that point to `make view-check`
 outside CI and runs the corner benches' ngspice at nice 10, so that the tuning runs keep their
 cores. It ended green in 2669 s (44.5 min), signoff-taco 2623 s and 269.0 CPU-min, the view
-check 1268 s and 37.1 CPU-min, 31 s inside the 45 minutes. Each ngspice process's CPU, sampled
-every 5 s from /proc:
+check 1268 s and 37.1 CPU-min, 31 s inside the 45 minutes. Run C15, the same code, ended
+green in 2990 s (49.8 min): signoff-taco took 2605 s, and the view check's start-up run on the
+full extraction, at nice 19 from 1606 s, ended last at 2987 s. The view check waits for the
+OTA and the headroom runs to end, although only the OTA runs hold 5.5 to 5.8 GB (the headroom
+runs hold 0.78 GB), so it starts about 9 minutes later than the memory needs. Each ngspice
+process's CPU, sampled every 5 s from /proc:
 
 | Phase | Runs | CPU min (run C14) | Wall (run C14) | CPU min (run C13) |
 |---|---|---|---|---|
@@ -779,7 +784,7 @@ runs, is not measured yet. The THD bench's 36 CPU-min are three times section 9'
 about 1 CPU-s a simulated ns (6.7 CPU-min alone at tt, run TH). Shorter runs do not hold at
 ss: cut at 26 periods run TH2's record reads 5.47 % and 80.12 MHz against 5.53 % and 80.00
 MHz, and at 24 the last two windows differ by 2.5 %. CI now stands at about 320 CPU-min,
-beyond section 9's 300, and at 44.5 minutes. The least available memory was 0.90 GB in run
+beyond section 9's 300, and at 44.5 to 49.8 minutes. The least available memory was 0.90 GB in run
 C14 and 1.14 GB in run C13, against 2.8 GB in run C12: the three THD runs hold 0.7 GB each
 and start with the three OTA runs of 5.5 to 5.8 GB. The levers of section 9 (the tail unit of
 two fingers, the limiter's device count) come with the redesigned layout.
