@@ -411,7 +411,7 @@ of the last 10 and 20) to 0.2 mVpp and 0.01 point of THD, HD2 and HD3 on both ou
 cycles. The full extraction at ss agrees with the view to 0.025 % in frequency, 0.011 % in
 amplitude and 0.03 % in each harmonic figure. `make view-check` holds the two to 0.1 % in
 frequency and 2 % in each harmonic figure; CI leaves that point out, since the full
-extraction's run costs about 19 CPU-min (section "Bench minutes"). Run TH took 6.7 CPU-min at tt alone and 11.3
+extraction's run costs about 19 to 21 CPU-min (section "Bench minutes"). Run TH took 6.7 CPU-min at tt beside one other ngspice run and 11.3
 and 12.2 at ss and ff beside four other runs; runs TH2 took 11.9 and 7.8. The start currents
 of ss and ff are one step along each corner's slope from run TH's, and run TH2 lands within
 0.02 % of 80 MHz with them.
@@ -781,7 +781,7 @@ where the THD runs ended 14 minutes before the tuning runs. The time gained in r
 view check's THD point; a milder nice, which would end the THD runs just before the tuning
 runs, is not measured yet. The THD bench's 36 CPU-min are three times section 9's
 10 a corner for its window, since each of its runs is 30 periods at T/200 on a view that costs
-about 1 CPU-s a simulated ns (6.7 CPU-min alone at tt, run TH). Shorter runs do not hold at
+about 1 CPU-s a simulated ns (6.7 CPU-min at tt beside one other run, run TH). Shorter runs do not hold at
 ss: cut at 26 periods run TH2's record reads 5.47 % and 80.12 MHz against 5.53 % and 80.00
 MHz, and at 24 the last two windows differ by 2.5 %. CI now stands at about 320 CPU-min,
 beyond section 9's 300, and at 44.5 to 49.8 minutes. The least available memory was 0.90 GB in run
